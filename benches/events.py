@@ -1,0 +1,243 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# TABLE INPUT
+
+def read_table(path, required):
+    """Read a wrdata table written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        header = handle.readline().split()
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}")
+    header = [name[2:-1] if name.startswith("v(") and name.endswith(")") else name for name in header]
+    if not header or header[0] != "time":
+        raise MeasureError(f"{path}: first column is not time")
+    missing = [name for name in required if name not in header]
+    if missing:
+        raise MeasureError(f"{path}: missing columns {', '.join(missing)}")
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite value")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return {name: data[:, index] for index, name in enumerate(header)}
+
+
+def constant(table, name):
+    values = table[name]
+    if np.ptp(values) > 1e-9 * max(1.0, abs(values[0])):
+        raise MeasureError(f"column {name} is not constant")
+    return float(values[0])
+
+
+# CROSSINGS
+
+def crossings(time, value, level, rising=True):
+    """Interpolated times at which value passes level upward (or downward)."""
+    above = value > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def excursions(time, value, level, hysteresis):
+    """Intervals during which value stays above level, closed only once it falls below level - hysteresis."""
+    intervals = []
+    start = None
+    for index in range(1, len(time)):
+        if start is None and value[index - 1] <= level < value[index]:
+            fraction = (level - value[index - 1]) / (value[index] - value[index - 1])
+            start = time[index - 1] + fraction * (time[index] - time[index - 1])
+        elif start is not None and value[index] < level - hysteresis <= value[index - 1]:
+            exit_level = level - hysteresis
+            fraction = (value[index - 1] - exit_level) / (value[index - 1] - value[index])
+            intervals.append((start, time[index - 1] + fraction * (time[index] - time[index - 1])))
+            start = None
+    if start is not None:
+        intervals.append((start, time[-1]))
+    return intervals
+
+
+def window(times, start, stop):
+    times = np.asarray(times)
+    return times[(times >= start) & (times <= stop)]
+
+
+# EVENT FAULTS
+
+def alternation_faults(inc_times, dec_times):
+    """Events that repeat the sign of the event before them."""
+    events = sorted([(t, 1) for t in inc_times] + [(t, -1) for t in dec_times])
+    return sum(1 for before, after in zip(events, events[1:]) if before[1] == after[1])
+
+
+def crossing_faults(intervals, event_times, start, stop, slack):
+    """Crossings that start between start and stop without exactly one event, plus events there that belong to no crossing."""
+    faults = 0
+    claimed = np.zeros(len(event_times), dtype=bool)
+    for enter, leave in intervals:
+        inside = (event_times >= enter) & (event_times <= leave + slack)
+        if start <= enter <= stop and np.count_nonzero(inside) != 1:
+            faults += 1
+        claimed |= inside
+    counted = (event_times >= start) & (event_times <= stop)
+    return faults + int(np.count_nonzero(counted & ~claimed))
+
+
+def event_faults(time, error, vt, inc_times, dec_times, start, stop, hysteresis=0.5e-3, slack=1e-9):
+    """Faults of the conversion between start and stop: each crossing of +vt gives one inc, of -vt one dec."""
+    inc_times = np.asarray(inc_times)
+    dec_times = np.asarray(dec_times)
+    upper = excursions(time, error, vt, hysteresis)
+    lower = excursions(time, -error, vt, hysteresis)
+    return (crossing_faults(upper, inc_times, start, stop, slack)
+            + crossing_faults(lower, dec_times, start, stop, slack)
+            + alternation_faults(window(inc_times, start, stop), window(dec_times, start, stop)))
+
+
+# REVERSAL STEP AND LOOP DELAY
+
+def steps(time, value, event_times, before, after):
+    """Size of the step in value across each event, from before ahead of it to after behind it."""
+    sizes = []
+    for t in event_times:
+        if t - before < time[0] or t + after > time[-1]:
+            continue
+        sizes.append(abs(np.interp(t + after, time, value) - np.interp(t - before, time, value)))
+    if not sizes:
+        raise MeasureError("no event with room for a step measurement")
+    return np.array(sizes)
+
+
+def loop_delays(time, error, drive, vt, start, stop, limit):
+    """Delay from each threshold crossing of error to the next zero crossing of the steering drive.
+
+    drive is the steering gate difference whose sign follows the DAC direction: it falls through zero
+    after a crossing of +vt and rises through zero after a crossing of -vt.
+    """
+    reversals_down = crossings(time, drive, 0.0, rising=False)
+    reversals_up = crossings(time, drive, 0.0, rising=True)
+    delays = []
+    for crossing_times, reversals in ((crossings(time, error, vt, True), reversals_down),
+                                      (crossings(time, -error, vt, True), reversals_up)):
+        for t in window(crossing_times, start, stop):
+            later = reversals[reversals > t]
+            if len(later) == 0 or later[0] - t > limit:
+                raise MeasureError(f"no current reversal within {limit * 1e9:g} ns of the crossing at {t * 1e9:.3f} ns")
+            delays.append(later[0] - t)
+    if not delays:
+        raise MeasureError("no threshold crossing in the measured span")
+    return np.array(delays)
+
+
+# BENCH REPORTS
+
+def report(name, value):
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}")
+
+
+def tracking(path):
+    table = read_table(path, ["error", "inc", "dec", "vdrop", "gain", "threshold", "start", "stop", "logic"])
+    time, error = table["time"], table["error"]
+    gain, vt = constant(table, "gain"), constant(table, "threshold")
+    start, stop, logic = constant(table, "start"), constant(table, "stop"), constant(table, "logic")
+    if not 0.3 < gain < 1.0:
+        raise MeasureError(f"coupling gain {gain:g} is outside 0.3 to 1")
+    inc = crossings(time, table["inc"], logic / 2)
+    dec = crossings(time, table["dec"], logic / 2)
+    span = (time >= start) & (time <= stop)
+    report("error_mv", 1e3 * np.max(np.abs(error[span])) / gain)
+    report("event_faults", event_faults(time, error, vt, inc, dec, start, stop))
+    report("events", len(window(inc, start, stop)) + len(window(dec, start, stop)))
+    events = np.concatenate([window(inc, start, stop), window(dec, start, stop)])
+    report("delta_mv", 1e3 * float(np.median(steps(time, table["vdrop"], events, 1.5e-9, 1.5e-9))))
+
+
+def loopdelay(path):
+    table = read_table(path, ["error", "drive", "threshold", "idle_start", "idle_stop", "start", "stop"])
+    time, error, drive = table["time"], table["error"], table["drive"]
+    vt = constant(table, "threshold")
+    idle = loop_delays(time, error, drive, vt, constant(table, "idle_start"), constant(table, "idle_stop"), 10e-9)
+    if len(idle) < 20:
+        raise MeasureError(f"only {len(idle)} idle events, 20 are needed")
+    idle = idle[:20]
+    signal = loop_delays(time, error, drive, vt, constant(table, "start"), constant(table, "stop"), 10e-9)
+    report("idle_delay_ns", 1e9 * float(np.max(idle)))
+    report("slow_approach_ns", 1e9 * float(np.max(signal)))
+    report("delay_ns", 1e9 * float(max(np.max(idle), np.max(signal))))
+
+
+def selftest(path):
+    table = read_table(path, ["inc", "count", "start", "stop", "logic"])
+    time = table["time"]
+    start, stop, logic = constant(table, "start"), constant(table, "stop"), constant(table, "logic")
+    edges = window(crossings(time, table["inc"], logic / 2), start, stop)
+    if len(edges) < 10:
+        raise MeasureError(f"only {len(edges)} inc events in the counting span")
+    frequency = (len(edges) - 1) / (edges[-1] - edges[0])
+    count = table["count"][-1]
+    if abs(count - round(count)) > 0.05:
+        raise MeasureError(f"count bus reads {count:g}, not a whole number")
+    report("freq_mhz", frequency / 1e6)
+    report("count", round(count))
+    report("count_error", abs(round(count) - 1.6e-6 * frequency))
+
+
+def startup(path):
+    table = read_table(path, ["inc", "dec", "logic", "stop"])
+    time = table["time"]
+    stop, logic = constant(table, "stop"), constant(table, "logic")
+    if time[-1] < stop:
+        raise MeasureError(f"run ends at {time[-1] * 1e6:g} us, before {stop * 1e6:g} us")
+    events = [len(window(crossings(time, table[name], logic / 2), stop - 0.5e-6, stop)) for name in ("inc", "dec")]
+    report("events_min", sum(events))
+
+
+BENCHES = {"tracking": tracking, "loopdelay": loopdelay, "selftest": selftest, "startup": startup}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Event and crossing figures from a bench's wrdata table.")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("table", nargs="?", help="wrdata table (default: BENCH.txt in $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    path = args.table or os.path.join(os.environ.get("SIGNOFF_DIR", "."), f"{args.bench}.txt")
+    try:
+        BENCHES[args.bench](path)
+    except MeasureError as error:
+        print(f"events.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

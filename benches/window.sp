@@ -1,0 +1,69 @@
+window: static input-referred threshold window from a DC sweep of the error node
+
+.include benches/thresholds.inc
+.csparam half = {vdd / 2}
+
+* SUPPLIES AND REFERENCES
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vshort short 0 0
+vthp vthp 0 {cm + vt / 2}
+vthn vthn 0 {cm - vt / 2}
+
+* IF HELD AT COMMON MODE
+vsp sp 0 {cm}
+vsn sn 0 {cm}
+rsp sp vinp 1k
+rsn sn vinn 1k
+
+* NODE SWEEP THROUGH 200 KOHM PER SIDE, 50 MV/US UP THEN DOWN
+* The commutator is left out of the sweep: its balanced switches would short the node's
+* difference, and either forced state drives it off by a DAC current.
+vsweepp drivep 0 pwl(0 {cm - 0.03} 0.1u {cm - 0.03} 1.9u {cm + 0.03} 3.7u {cm - 0.03})
+vsweepn driven 0 pwl(0 {cm + 0.03} 0.1u {cm + 0.03} 1.9u {cm - 0.03} 3.7u {cm + 0.03})
+rdrivep drivep errp 200k
+rdriven driven errn 200k
+
+* ERROR NODE AND COMPARATORS
+xbias vdd 0 en ib_inc ib_dec ib_cmfb ib_dac bias
+xfrontend vdd 0 vinp vinn vthp vthn short errp errn pg ib_cmfb frontend
+xinc vdd 0 errp errn vthp vthn ib_inc incout comparator
+xdec vdd 0 errn errp vthp vthn ib_dec decout comparator
+cerrp errp 0 60f
+cerrn errn 0 60f
+cincout incout 0 5f
+cdecout decout 0 5f
+rdac ib_dac 0 100k
+
+* COUPLING GAIN OF THE FULLY LOADED NODE
+.include benches/gain_probe.inc
+xprobe vdd en vthp vthn gain_probe
+
+.control
+set num_threads=1
+save v(errp) v(errn) v(incout) v(decout) v(xprobe.errp) v(xprobe.errn) v(xprobe.vinp) v(xprobe.vinn)
+tran 50p 3.7u 0 2n
+let error = v(errp) - v(errn)
+meas tran inc_trip find error when v(incout)=$&half rise=1
+meas tran dec_trip find error when v(decout)=$&half rise=1 from=1.9u
+
+let probe_error = v(xprobe.errp) - v(xprobe.errn)
+let probe_pins = v(xprobe.vinp) - v(xprobe.vinn)
+meas tran up_a find probe_error at=32n
+meas tran up_b find probe_error at=48n
+meas tran ramp_a find probe_error at=72n
+meas tran ramp_b find probe_error at=88n
+meas tran pins_a find probe_pins at=72n
+meas tran pins_b find probe_pins at=88n
+let gain = ((ramp_b - ramp_a) - (up_b - up_a)) / (pins_b - pins_a)
+
+let window = (inc_trip - dec_trip) / gain * 1e3
+let inc_trip_mv = inc_trip * 1e3
+let dec_trip_mv = dec_trip * 1e3
+echo "gain = $&gain"
+echo "inc_trip_mv = $&inc_trip_mv"
+echo "dec_trip_mv = $&dec_trip_mv"
+echo "window_mv = $&window"
+.endc
+
+.end

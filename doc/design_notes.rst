@@ -1,0 +1,73 @@
+Design notes
+============
+
+These notes record each design failure met while the first cut was built, with its cause and the fix. Figures are from the schematic, in the block benches named.
+
+Comparator
+----------
+
+Preamplifier with a PMOS mirror load
+   The pfet_01v8 needs 1.1 to 1.3 V of source-gate voltage, so the stage after an integrating mirror load sat in triode and never switched, and the high-impedance nodes idled at a rail. The preamplifier now has res_high_po loads and the mirror moved to a second stage.
+
+Gain device sized by width
+   A gain PMOS four times wider than its mirror device had a threshold 40 mV higher, because the kit's threshold depends on width, and the stage stayed off. Every ratio in the comparator is now built from identical unit instances.
+
+Large input pair
+   A w=24 l=1 signal pair loaded each node with about 150 fF and cut the node slope to 4.6 mV/ns. The signal pair went back to w=8 l=0.5.
+
+Delay
+   Three attempts (resistive preamplifier with a matched gain stage, a sweep of about 50 sizings, and a current-mode version with replica inverters) gave 4.1, 3.1 at 54 to 60 uA, and 3.7 ns against the 1.9 ns budget. The preamplifier output carries about 30 fF at about 5 uA a device, which is too slow for a 6.9 mV/ns ramp within 45 uA. The row stays pending with the attempts recorded.
+
+Offset
+   A 30-sample run gave 4.6 mV sigma at the node against the 1.8 mV budget. The pair's matching coefficient is near 4.9 mV um, so 1.8 mV needs about 20 um2 a device and about 100 fF on each node input, which the node's coupling gain cannot afford. This is a trade-off for the next revision, not a sizing slip.
+
+Systematic threshold at ff
+   At ff the trip sits 1.2 mV below Vt. The threshold array's transconductance is about 4 percent short of the signal pair's (0.8 mV) and the gain stage adds 0.4 mV.
+
+Commutator and pulse generator
+------------------------------
+
+PMOS half-current sources
+   With a small triode device (1/2) pg sat at 0.37 V at tt, far below the amplifier's range. The pfet threshold is high in these models. Five sizings were tried and the 16/2 device with a 32/0.5 upper device was kept, at vdd less 1.1 V, because it also halved the up and down slope asymmetry (1.8 percent sigma).
+
+Dummy switches
+   A half-width dummy overcompensated the steering kick at ff (-1.44 mV in e) because its channel forms at the high supply. A 1.68 um switch with a 0.42 um dummy gives the smallest worst case, 0.83 mV.
+
+Bias
+----
+
+CTAT branch headroom
+   The first CTAT branch, an NMOS follower into a PMOS diode, had no room at ss and 1.62 V. The resistor current now comes from a PMOS mirror output inside a small loop.
+
+CTAT loop oscillation
+   That loop had a gain of about 16 on a 0.27 pF node and relaxed between 3 and 9 uA. Source degeneration and a 0.45 pF Miller capacitor fixed it, and the degeneration was cut to 50 kOhm after it railed the loop at ss.
+
+Dead core as a DC solution
+   In the closed-loop decks the operating point found the bias core dead, because the start-up sense node was held only by a MOS capacitor and floated high at DC. An off NMOS now leaks the sense node low whenever the core is dead, so the dead state is no DC solution and a core that stalls with en high is restarted.
+
+Frontend
+--------
+
+Amplifier output range
+   A five-transistor amplifier could not pull pg as low as the DAC sources need at ss. The output is now folded onto a grounded NMOS sink.
+
+Common-mode loop with the real commutator
+   Closed with the real commutator, the loop had 3.8 degrees of margin at 7.1 MHz at tt, because the DAC sources put about 0.43 pF of gate on pg behind the compensation resistor. An NMOS source follower now drives pg, and the compensation moved to the amplifier output. The margin is 64 to 66 degrees at 2.3 to 3.3 MHz over the corners.
+
+Common-mode error at ff
+   With the follower, the fold mirror's two sides see very different drain voltages at ff, which gave 8.7 mV of node common-mode error. The sink was made 2.5 percent smaller, which centres the error at 3.5 to 5.1 mV over the corners.
+
+Test-mode gates
+   The first gates (nfet 4 um, pfet 8 um) measured 450 Ohm at ff and were widened to 12 and 36 um (168 Ohm at ff). At ss, -20 C and 1.62 V both devices are near threshold at a 0.9 V input common mode, and the gate measures about 10 kOhm there. The specification's limit holds at ff only; a boosted gate drive is left for a later revision.
+
+Whole circuit
+-------------
+
+Balanced steering shorts the node
+   With set and rst both high, both steering switches conduct and join errp and errn through a few kOhm, so a balanced commutator cannot be used to measure the coupling gain or to sweep the node. The coupling gain is read instead from a copy of the node whose steering is forced up, down and up again against a -5 mV/ns input ramp (benches/gain_probe.inc).
+
+Operating point of the closed loop
+   The first tracking run started with both latch outputs low, both steering switches off and the node at the supply. The common-mode loop slewed for hundreds of nanoseconds, the node fell out of range and the loop stopped after 0.25 us. The closed-loop decks now set the latch and hold the node at its common mode for the operating point only.
+
+Node sweep for the window
+   A DC sweep of the node through the comparators took more than ten CPU minutes at one corner. The window bench now ramps the node at about 33 mV/us through 200 kOhm, up for the inc trip and down for the dec trip.

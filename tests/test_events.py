@@ -1,0 +1,216 @@
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import events  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+NS = 1e-9
+
+
+# SYNTHETIC LOOP
+
+def sawtooth(vt=18e-3, slope=8e6, delay=2e-9, cycles=10, step=0.02e-9, inc_shift=0.0):
+    """Node error of an ideal loop: ramps at slope, turns delay after crossing a threshold."""
+    time = np.arange(0, 400e-9, step)
+    error = np.zeros_like(time)
+    direction = 1
+    inc, dec, turns = [], [], []
+    value = 0.0
+    crossed_at = None
+    for index in range(1, len(time)):
+        value += direction * slope * step
+        error[index] = value
+        if crossed_at is None and direction * value > vt:
+            crossed_at = time[index]
+        if crossed_at is not None and time[index] - crossed_at >= delay:
+            (inc if direction > 0 else dec).append(crossed_at + delay / 2 + (inc_shift if direction > 0 else 0))
+            turns.append(time[index])
+            direction = -direction
+            crossed_at = None
+    return time, error, np.array(inc), np.array(dec), np.array(turns)
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def pulses(time, edges, width=2e-9, high=1.8):
+    out = np.zeros_like(time)
+    for t in edges:
+        out[(time >= t) & (time < t + width)] = high
+    return out
+
+
+# CROSSINGS
+
+def test_crossings_of_a_sine_rise_and_fall_apart():
+    time = np.linspace(0, 1e-6, 20001)
+    value = np.sin(2 * np.pi * 2e6 * time)
+    rising = events.crossings(time, value, 0.5, rising=True)
+    falling = events.crossings(time, value, 0.5, rising=False)
+    period = 0.5e-6
+    assert rising[0] == pytest.approx(period / 12, abs=1e-11)
+    assert falling[0] == pytest.approx(5 * period / 12, abs=1e-11)
+    assert len(rising) == 2 and len(falling) == 2
+
+
+def test_excursion_closes_only_below_the_hysteresis():
+    time = np.arange(10.0)
+    value = np.array([0, 2, 0.8, 2, 0.2, 0, 0, 2, 2, 0])
+    intervals = events.excursions(time, value, 1.0, 0.5)
+    assert len(intervals) == 2
+    assert intervals[0][0] == pytest.approx(0.5)
+    assert intervals[0][1] == pytest.approx(3 + 1.5 / 1.8)
+
+
+# EVENT FAULTS
+
+def test_clean_loop_has_no_fault():
+    time, error, inc, dec, _ = sawtooth()
+    assert events.event_faults(time, error, 18e-3, inc, dec, 0, time[-1]) == 0
+
+
+def test_missing_event_is_one_fault():
+    time, error, inc, dec, _ = sawtooth()
+    assert events.event_faults(time, error, 18e-3, inc[1:], dec, 50e-9, time[-1]) == 0
+    assert events.event_faults(time, error, 18e-3, np.delete(inc, 3), dec, 0, time[-1]) >= 1
+
+
+def test_doubled_event_is_caught():
+    time, error, inc, dec, _ = sawtooth()
+    doubled = np.sort(np.append(inc, inc[2] + 0.3e-9))
+    assert events.event_faults(time, error, 18e-3, doubled, dec, 0, time[-1]) == 2
+
+
+def test_swapped_signs_are_faults():
+    time, error, inc, dec, _ = sawtooth()
+    faults = events.event_faults(time, error, 18e-3, dec, inc, 0, time[-1])
+    assert faults >= len(inc) + len(dec) - 2
+
+
+def test_alternation_counts_repeats_in_both_orders():
+    assert events.alternation_faults([1, 3, 5], [2, 4, 6]) == 0
+    assert events.alternation_faults([1, 2, 5], [3, 4, 6]) == 2
+    assert events.alternation_faults([3, 4, 6], [1, 2, 5]) == 2
+
+
+# STEPS AND DELAYS
+
+def test_step_size_is_read_across_the_event():
+    time = np.linspace(0, 100e-9, 10001)
+    value = np.where(time < 40e-9, 4e-3, -4e-3) + 1e3 * time * 1e-3
+    sizes = events.steps(time, value, [40e-9], 1.5e-9, 1.5e-9)
+    assert sizes[0] == pytest.approx(8e-3 - 3e-9, rel=1e-2)
+
+
+def test_loop_delay_is_the_worst_event():
+    time, error, inc, dec, turns = sawtooth(delay=2e-9)
+    drive = np.ones_like(time)
+    sign = 1.0
+    for t in turns:
+        sign = -sign
+        drive[time >= t] = sign
+    delays = events.loop_delays(time, error, drive, 18e-3, 0, time[-1], 10e-9)
+    assert np.max(delays) == pytest.approx(2e-9, abs=0.05e-9)
+    assert np.min(delays) > 1.9e-9
+
+
+def test_loop_delay_picks_the_larger_of_unequal_events_in_both_orders():
+    time = np.linspace(0, 40e-9, 4001)
+    error = np.zeros_like(time)
+    drive = np.zeros_like(time)
+    for first, second in ((1e-9, 3e-9), (3e-9, 1e-9)):
+        error[:] = -0.05
+        error[(time > 5e-9) & (time < 15e-9)] = 0.05
+        error[(time > 25e-9) & (time < 35e-9)] = 0.05
+        drive[:] = -1.0
+        drive[time < 5e-9 + first] = 1.0
+        drive[(time > 16e-9) & (time < 25e-9 + second)] = 1.0
+        delays = events.loop_delays(time, error, drive, 18e-3, 0, 30e-9, 10e-9)
+        assert np.max(delays) == pytest.approx(3e-9, abs=0.02e-9)
+
+
+def test_loop_delay_without_reversal_fails():
+    time = np.linspace(0, 40e-9, 401)
+    error = np.linspace(-0.05, 0.05, 401)
+    with pytest.raises(events.MeasureError):
+        events.loop_delays(time, error, np.ones_like(time), 18e-3, 0, 40e-9, 10e-9)
+
+
+# BENCH REPORTS
+
+def test_tracking_report_refers_the_error_to_the_input(tmp_path, capsys):
+    time, error, inc, dec, _ = sawtooth()
+    vdrop = np.zeros_like(time)
+    direction = 1.0
+    for t in np.sort(np.concatenate([inc, dec])):
+        direction = -direction
+        vdrop[time >= t] = direction * 4e-3
+    columns = {"time": time, "error": error, "inc": pulses(time, inc), "dec": pulses(time, dec), "vdrop": vdrop,
+               "gain": np.full_like(time, 0.5), "threshold": np.full_like(time, 18e-3),
+               "start": np.full_like(time, 20e-9), "stop": np.full_like(time, 380e-9),
+               "logic": np.full_like(time, 1.8)}
+    write_table(tmp_path / "tracking.txt", columns)
+    assert events.main(["tracking", str(tmp_path / "tracking.txt")]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    peak = np.max(np.abs(error[(time >= 20e-9) & (time <= 380e-9)]))
+    assert float(figures["error_mv"]) == pytest.approx(2e3 * peak, rel=1e-3)
+    assert float(figures["event_faults"]) == 0
+    assert float(figures["delta_mv"]) == pytest.approx(8.0, rel=1e-2)
+
+
+def test_selftest_report_counts_against_the_window(tmp_path, capsys):
+    time = np.arange(0, 2e-6, 0.1e-9)
+    edges = np.arange(0.2e-6, 1.9e-6, 16e-9)
+    columns = {"time": time, "inc": pulses(time, edges), "count": np.full_like(time, 99.0),
+               "start": np.full_like(time, 0.3e-6), "stop": np.full_like(time, 1.8e-6),
+               "logic": np.full_like(time, 1.8)}
+    write_table(tmp_path / "selftest.txt", columns)
+    assert events.main(["selftest", str(tmp_path / "selftest.txt")]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["freq_mhz"]) == pytest.approx(62.5, rel=1e-3)
+    assert float(figures["count"]) == 99
+    assert float(figures["count_error"]) == pytest.approx(1.0, abs=0.01)
+
+
+def test_startup_counts_only_the_last_half_microsecond(tmp_path, capsys):
+    time = np.arange(0, 3e-6, 0.5e-9)
+    inc = np.arange(0.105e-6, 2.7e-6, 20e-9)
+    dec = inc + 10e-9
+    columns = {"time": time, "inc": pulses(time, inc), "dec": pulses(time, dec),
+               "logic": np.full_like(time, 1.8), "stop": np.full_like(time, time[-1])}
+    write_table(tmp_path / "startup.txt", columns)
+    assert events.main(["startup", str(tmp_path / "startup.txt")]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    expected = np.count_nonzero(inc >= time[-1] - 0.5e-6) + np.count_nonzero(dec >= time[-1] - 0.5e-6)
+    assert expected == 20
+    assert float(figures["events_min"]) == expected
+
+
+# BAD INPUT
+
+def test_missing_table_fails(tmp_path):
+    assert events.main(["tracking", str(tmp_path / "absent.txt")]) == 1
+
+
+def test_garbled_table_fails():
+    assert events.main(["tracking", os.path.join(CASES, "garbled_tracking.txt")]) == 1
+
+
+def test_table_without_a_column_fails():
+    with pytest.raises(events.MeasureError, match="missing columns"):
+        events.read_table(os.path.join(CASES, "no_gain_tracking.txt"), ["e", "gain"])
+
+
+def test_truncated_row_fails():
+    with pytest.raises(events.MeasureError, match="fields"):
+        events.read_table(os.path.join(CASES, "short_row_selftest.txt"), ["inc"])
