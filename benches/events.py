@@ -172,6 +172,8 @@ def tracking(path):
     start, stop, logic = constant(table, "start"), constant(table, "stop"), constant(table, "logic")
     if not 0.3 < gain < 1.0:
         raise MeasureError(f"coupling gain {gain:g} is outside 0.3 to 1")
+    if time[-1] < stop + 10e-9:
+        raise MeasureError("the run ends less than 10 ns after the measured span, too early for its last event")
     inc = crossings(time, table["inc"], logic / 2)
     dec = crossings(time, table["dec"], logic / 2)
     span = (time >= start) & (time <= stop)

@@ -3,7 +3,7 @@ loopdelay: threshold crossing to DAC current reversal, idle and under a full-sca
 .include benches/thresholds.inc
 .include cells/bustle_delta.spice
 .param fin = 2meg
-.param tsine = 400n
+.param tsine = 800n
 .param tstop = {tsine + 1 / fin}
 .csparam vt = {vt}
 .csparam tsine = {tsine}
@@ -27,9 +27,10 @@ xdut vdd 0 vinp vinn vthp vthn en short inc dec bustle_delta
 cinc inc 0 50f
 cdec dec 0 50f
 
-* The loop has no DC operating point. The latch is set and the node held at its common mode for
-* the operating point only, which the transient then releases.
-.ic v(xdut.xcommutator.state)=0 v(xdut.xcommutator.stateb)={vdd} v(xdut.errp)={cm} v(xdut.errn)={cm}
+* The loop has no DC operating point, and a symmetric latch would sit metastable in it. The latch is
+* set for the operating point only, where the node then rests against a rail with its common mode
+* regulated, and the loop pulls it into the window within the first 0.2 us.
+.ic v(xdut.xcommutator.state)=0 v(xdut.xcommutator.stateb)={vdd}
 
 .control
 set num_threads=1
@@ -42,10 +43,10 @@ tran 10p $&tstop 0 20p
 let error = v(xdut.errp) - v(xdut.errn)
 let drive = v(xdut.xcommutator.gate_n) - v(xdut.xcommutator.gate_p)
 let threshold = 0 * time + vt
-let idle_start = 0 * time + 50n
+let idle_start = 0 * time + 300n
 let idle_stop = 0 * time + tsine - 20n
 let start = 0 * time + tsine
-let stop = 0 * time + tstop - 5n
+let stop = 0 * time + tstop - 15n
 wrdata loopdelay.txt error drive threshold idle_start idle_stop start stop
 .endc
 

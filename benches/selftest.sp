@@ -31,9 +31,10 @@ xdut vdd 0 vinp vinn vthp vthn en short inc dec bustle_delta
 cinc inc 0 50f
 cdec dec 0 50f
 
-* The loop has no DC operating point. The latch is set and the node held at its common mode for
-* the operating point only, which the transient then releases.
-.ic v(xdut.xcommutator.state)=0 v(xdut.xcommutator.stateb)={vdd} v(xdut.errp)={cm} v(xdut.errn)={cm}
+* The loop has no DC operating point, and a symmetric latch would sit metastable in it. The latch is
+* set for the operating point only, where the node then rests against a rail with its common mode
+* regulated, and the loop pulls it into the window within the first 0.2 us.
+.ic v(xdut.xcommutator.state)=0 v(xdut.xcommutator.stateb)={vdd}
 
 * CONTROLLER, LIMITS 40 TO 160 COUNTS
 * Bridge delays and edges of a small standard cell, not XSPICE's 1 ns defaults.

@@ -1,9 +1,11 @@
 // Vector wrapper that puts the self-test controller into ngspice's d_cosim.
 `timescale 1ns / 1ps
 
+// d_cosim fills a vector from its leftmost bit, so the ranges ascend and the deck's node lists
+// read in bit order.
 module selftest_cosim (
-    input  logic [0:18] din,    // test, tclk, inc, lim_lo[7:0], lim_hi[7:0]
-    output logic [0:9]  dout  // short_if, pass, count[7:0]
+    input  logic [0:18] din,   // test, tclk, inc, then lim_lo and lim_hi from bit 0
+    output logic [0:9]  dout   // short_if, pass, then count from bit 0
 );
 
   selftest controller (

@@ -3,13 +3,15 @@ tracking: full-scale 2 MHz sine through 1 kOhm sources
 .include benches/thresholds.inc
 .include cells/bustle_delta.spice
 .param fin = 2meg
-.param tsine = 50n
-.param tstart = 150n
+.param tsine = 200n
+.param tstart = 300n
 .param tstop = {tstart + 5 / fin}
+.param tend = {tstop + 20n}
 .csparam vdd = {vdd}
 .csparam vt = {vt}
 .csparam tstart = {tstart}
 .csparam tstop = {tstop}
+.csparam tend = {tend}
 
 * SUPPLIES AND REFERENCES
 vdd vdd 0 {vdd}
@@ -29,9 +31,10 @@ xdut vdd 0 vinp vinn vthp vthn en short inc dec bustle_delta
 cinc inc 0 50f
 cdec dec 0 50f
 
-* The loop has no DC operating point. The latch is set and the node held at its common mode for
-* the operating point only, which the transient then releases.
-.ic v(xdut.xcommutator.state)=0 v(xdut.xcommutator.stateb)={vdd} v(xdut.errp)={cm} v(xdut.errn)={cm}
+* The loop has no DC operating point, and a symmetric latch would sit metastable in it. The latch is
+* set for the operating point only, where the node then rests against a rail with its common mode
+* regulated, and the loop pulls it into the window within the first 0.2 us.
+.ic v(xdut.xcommutator.state)=0 v(xdut.xcommutator.stateb)={vdd}
 
 * COUPLING GAIN
 * The loop has no DC operating point, so g is read in the same run from a copy of the error node
@@ -45,7 +48,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.errp) v(xdut.errn) v(inc) v(dec) v(sp) v(sn) v(vinp) v(vinn) i(vdd) v(xprobe.errp) v(xprobe.errn) v(xprobe.vinp) v(xprobe.vinn)
-tran 20p $&tstop 0 50p
+tran 20p $&tend 0 50p
 
 let probe_error = v(xprobe.errp) - v(xprobe.errn)
 let probe_pins = v(xprobe.vinp) - v(xprobe.vinn)

@@ -12,9 +12,9 @@ module selftest (
     output logic [7:0] count
 );
 
-  localparam int SETTLE_END  = 2;    // loop settles with the gates closed
-  localparam int WINDOW_END  = 18;   // 16 periods of counting
-  localparam int CAPTURE_AT  = 21;   // counter quiet for three periods
+  localparam logic [4:0] WINDOW_OPEN  = 5'd1;   // after two periods of settling with the gates closed
+  localparam logic [4:0] WINDOW_CLOSE = 5'd17;  // 16 periods of counting
+  localparam logic [4:0] CAPTURE      = 5'd20;  // counter quiet for three periods
 
   // RESET SYNCHRONISER
   logic [1:0] reset_sync;
@@ -42,8 +42,8 @@ module selftest (
     end else if (run && !done) begin
       short_q <= 1'b1;
       phase   <= phase + 5'd1;
-      window  <= (phase >= SETTLE_END - 1) && (phase < WINDOW_END - 1);
-      done    <= (phase == CAPTURE_AT - 1);
+      window  <= (phase >= WINDOW_OPEN) && (phase < WINDOW_CLOSE);
+      done    <= (phase == CAPTURE);
     end
   end
 
@@ -69,7 +69,7 @@ module selftest (
     if (!test) begin
       count <= '0;
       pass  <= 1'b0;
-    end else if (run && !done && phase == CAPTURE_AT - 1) begin
+    end else if (run && !done && phase == CAPTURE) begin
       count <= events;
       pass  <= (events >= lim_lo) && (events <= lim_hi);
     end

@@ -168,6 +168,16 @@ def test_tracking_report_refers_the_error_to_the_input(tmp_path, capsys):
     assert float(figures["delta_mv"]) == pytest.approx(8.0, rel=1e-2)
 
 
+def test_tracking_needs_room_after_the_span(tmp_path):
+    time, error, inc, dec, _ = sawtooth()
+    columns = {"time": time, "error": error, "inc": pulses(time, inc), "dec": pulses(time, dec),
+               "vdrop": np.zeros_like(time), "gain": np.full_like(time, 0.5),
+               "threshold": np.full_like(time, 18e-3), "start": np.full_like(time, 20e-9),
+               "stop": np.full_like(time, time[-1]), "logic": np.full_like(time, 1.8)}
+    write_table(tmp_path / "tracking.txt", columns)
+    assert events.main(["tracking", str(tmp_path / "tracking.txt")]) == 1
+
+
 def test_selftest_report_counts_against_the_window(tmp_path, capsys):
     time = np.arange(0, 2e-6, 0.1e-9)
     edges = np.arange(0.2e-6, 1.9e-6, 16e-9)

@@ -35,7 +35,9 @@ Figures of the first cut. Each comes from the schematic with estimated wire load
 | comparator delay, 6.9 mV/ns node ramp | 4.13 ns | 1.9 ns budget | comparator |
 | comparator systematic threshold error | -0.45 mV | 0.5 mV budget | comparator |
 | common-mode loop phase margin | 64.9 deg at 2.8 MHz | at least 45 deg | cmfb |
-| self-oscillation frequency, test mode | see below | 25 to 100 MHz | selftest |
+| self-oscillation frequency, test mode | 40.4 MHz | 25 to 100 MHz | selftest |
+| self-test count against 1.6 us times the frequency | 65, off by 0.31 | within 1 | selftest |
+| test-mode gate resistance at 0.9 V | 254 Ohm | at most 200 Ohm at ff | selftest |
 | bias start-up, DAC current within 5 percent | see below | at most 2 us | startup |
 
 The rows that are not met yet, and the parts of the specification that are not built yet, are listed with their reasons in signoff/pending, which CI prints.
