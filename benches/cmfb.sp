@@ -58,6 +58,7 @@ let margin = 180 + phase_ugf
 let ugf_mhz = ugf / 1e6
 echo "phase_margin_deg = $&margin"
 echo "ugf_mhz = $&ugf_mhz"
+rusage all
 .endc
 
 .end

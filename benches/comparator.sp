@@ -103,5 +103,6 @@ let current = -isup*1e6
 echo "delay_ns = $&delay"
 echo "slow_delay_ns = $&slow_delay"
 echo "current_ua = $&current"
+rusage all
 .endc
 .end

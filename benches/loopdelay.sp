@@ -48,6 +48,7 @@ let idle_stop = 0 * time + tsine - 20n
 let start = 0 * time + tsine
 let stop = 0 * time + tstop - 15n
 wrdata loopdelay.txt error drive threshold idle_start idle_stop start stop
+rusage all
 .endc
 
 .end

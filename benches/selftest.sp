@@ -8,6 +8,7 @@ selftest: self-oscillation count with the controller in d_cosim
 .csparam ttest = {ttest}
 .csparam tstop = {tstop}
 .csparam tprobe = {tstop - 10n}
+.csparam tquiet = {tstop - 510n}
 
 * SUPPLIES AND REFERENCES
 vdd vdd 0 {vdd}
@@ -73,8 +74,9 @@ tran 20p $&tstop 0 50p
 
 let across = v(vinp) - v(vinn)
 let through = v(sp) - v(vinp)
-meas tran tg_v find across at=$&tprobe
-meas tran tg_i find through at=$&tprobe
+* Averaged over 0.5 us, because each reversal also sends the DAC current through the sources.
+meas tran tg_v avg across from=$&tquiet to=$&tprobe
+meas tran tg_i avg through from=$&tquiet to=$&tprobe
 let tg_ohm = 1k * tg_v / tg_i
 echo "tg_ohm = $&tg_ohm"
 meas tran pass_level find v(pass) at=$&tprobe
@@ -86,6 +88,7 @@ let start = 0 * time + ttest + 400n
 let stop = 0 * time + ttest + 2u
 let logic = 0 * time + vdd
 wrdata selftest.txt v(inc) count start stop logic
+rusage all
 .endc
 
 .end

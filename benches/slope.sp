@@ -40,6 +40,7 @@ echo "slope_up_mv_ns = $&slope_up"
 echo "slope_down_mv_ns = $&slope_down"
 echo "slope_min_mv_ns = $&slope_min"
 echo "delta_mv = $&delta"
+rusage all
 .endc
 
 .end

@@ -50,7 +50,7 @@ let full_ua = full * 1e6
 echo "full_ua = $&full_ua"
 
 save v(inc) v(dec) @m.xdut.xcommutator.xm_ref_casc.msky130_fd_pr__nfet_01v8[id]
-tran 20p $&tstop 0 50p
+tran 0.1n $&tstop 0 0.2n
 let ratio = @m.xdut.xcommutator.xm_ref_casc.msky130_fd_pr__nfet_01v8[id] / $full_current
 meas tran settled when ratio=0.95 cross=last
 meas tran high_side max ratio from=$&tready
@@ -64,6 +64,7 @@ echo "settle_us = $&settle"
 let logic = 0 * time + vdd
 let stop = 0 * time + tstop
 wrdata startup.txt v(inc) v(dec) logic stop
+rusage all
 .endc
 
 .end

@@ -72,6 +72,7 @@ let start = 0 * time + tstart
 let stop = 0 * time + tstop
 let logic = 0 * time + vdd
 wrdata tracking.txt error v(inc) v(dec) vdrop gain threshold start stop logic
+rusage all
 .endc
 
 .end

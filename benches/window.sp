@@ -64,6 +64,7 @@ echo "gain = $&gain"
 echo "inc_trip_mv = $&inc_trip_mv"
 echo "dec_trip_mv = $&dec_trip_mv"
 echo "window_mv = $&window"
+rusage all
 .endc
 
 .end

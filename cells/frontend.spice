@@ -26,9 +26,24 @@ xmdummy dummy dummy vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8
 xmfold drive drop vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 1:1 with xmdrop
 xmsink drive ib vss vss sky130_fd_pr__nfet_01v8 w=3.9 l=4 ad=1.13 as=1.13 pd=8.38 ps=8.38 ; 2.5 percent under half the tail to center the node common mode over corners
 
+* SLEW BOOST
+* Two copies of the reference-side current are compared with 0.4 uA and with 1.5 uA. The difference
+* flows only for common-mode errors beyond about 50 mV, so the small-signal loop is untouched.
+* It enters the middle of the zero resistor. Injected at drive it left the capacitor short of its
+* final voltage when the node arrived, and injected at the capacitor it overshot, both times ringing.
+xmliftcopy lift dummy vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; two copies of xmdummy
+xmliftsink lift ib vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=4 ad=0.93 as=0.93 pd=6.98 ps=6.98 ; 0.4 uA
+xmliftdiode lift lift vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; conducts only while the node is high
+xmliftout tap lift vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 m=40 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 40 times the deficit, 0.3 um L against leakage at ff
+xmlowercopy lower dummy vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; two copies of xmdummy
+xmlowersink lower ib vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 1.5 uA
+xmlowerdiode lower lower vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; conducts only while the node is low
+xmlowerout tap lower vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weaker, the DAC sources raise the node fast
+
 * LOOP COMPENSATION
 * The integrator and its zero sit on drive, ahead of the follower, because pg carries the large DAC gate.
-xrzero drive zero vss sky130_fd_pr__res_high_po w=0.35 l=65 ; 60 kOhm sets the crossover near 3 MHz
+xrzeroa drive tap vss sky130_fd_pr__res_high_po w=0.35 l=32.5 ; 60 kOhm in two halves sets the crossover near 3 MHz
+xrzerob tap zero vss sky130_fd_pr__res_high_po w=0.35 l=32.5 ; second half
 xczero vss zero vss vss sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; roughly 6 pF, inverted because drive sits above 1.1 V
 
 * DAC GATE DRIVE

@@ -54,6 +54,9 @@ Amplifier output range
 Common-mode loop with the real commutator
    Closed with the real commutator, the loop had 3.8 degrees of margin at 7.1 MHz at tt, because the DAC sources put about 0.43 pF of gate on pg behind the compensation resistor. An NMOS source follower now drives pg, and the compensation moved to the amplifier output. The margin is 64 to 66 degrees at 2.3 to 3.3 MHz over the corners.
 
+Common-mode loop at power-up
+   After a 0.1 us supply ramp no event came out. pg followed the supply through the DAC's gate capacitance while drive sat at 0 V, so when the bias arrived the follower was off, the pull-down took pg to 0 V and the node went to the supply. drive then had to climb 1.4 V on 0.5 uA into 6 pF, many microseconds. The amplifier's large-signal rate cannot be raised by sizing alone, because its tail current over its capacitor scales with the pair's gm over I. A slew boost now compares two copies of the reference-side current with 0.4 and 1.5 uA, so it conducts only for common-mode errors beyond about 50 mV, and mirrors the difference 40 times up or 8 times down into the middle of the zero resistor. Injected at drive or at the capacitor it made the loop ring from rail to rail. Unit devices with m are used for the mirror ratios, because narrow and wide devices of these models do not scale, and 0.3 um channels keep the up mirror's leakage at ff from moving the node by 14 mV.
+
 Common-mode error at ff
    With the follower, the fold mirror's two sides see very different drain voltages at ff, which gave 8.7 mV of node common-mode error. The sink was made 2.5 percent smaller, which centres the error at 3.5 to 5.1 mV over the corners.
 

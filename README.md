@@ -20,25 +20,29 @@ The IF is coupled through two 0.5 pF MIM capacitors onto a floating differential
 
 ## Results
 
-Figures of the first cut. Each comes from the schematic with estimated wire loads, at the typical corner (tt, 1.8 V, 27 C), from the `signoff sim` run of the bench named. The sign-off run in CI repeats every bench at tt, at ss (1.62 V, -20 C) and at ff (1.98 V, 85 C), and its table in build/signoff/bustle_delta/ holds the figures at all three corners.
+Figures of the first cut, from the schematic with estimated wire loads. Each figure comes from a `signoff sim` run of the bench named at the corner of its column: tt is 1.8 V and 27 C, ss is 1.62 V and -20 C with high resistor and capacitor corners, ff is 1.98 V and 85 C with low ones. The sign-off run in CI repeats every bench and writes its own table to build/signoff/bustle_delta/.
 
-| figure | value at tt | limit | bench |
-|---|---|---|---|
-| event faults, full-scale 2 MHz sine | 0 (196 events) | 0 | tracking |
-| error node, input-referred, five cycles | 91.6 mV | at most 75 mV | tracking |
-| power, full-scale 2 MHz sine | 234 uW | at most 350 uW | tracking |
-| reversal step at the IF pins, 1 kOhm sources | 9.0 mV | | tracking |
-| coupling gain g | 0.757 | | slope |
-| DAC slope, input-referred, smaller of up and down | 11.9 mV/ns | at least 7.5 mV/ns | slope |
-| static window, no mismatch | 52.6 mV | 35 to 65 mV at 3 sigma | window |
-| loop delay, worst of idle and full-scale events | 4.67 ns | at most 3 ns, extracted | loopdelay |
-| comparator delay, 6.9 mV/ns node ramp | 4.13 ns | 1.9 ns budget | comparator |
-| comparator systematic threshold error | -0.45 mV | 0.5 mV budget | comparator |
-| common-mode loop phase margin | 64.9 deg at 2.8 MHz | at least 45 deg | cmfb |
-| self-oscillation frequency, test mode | 40.4 MHz | 25 to 100 MHz | selftest |
-| self-test count against 1.6 us times the frequency | 65, off by 0.31 | within 1 | selftest |
-| test-mode gate resistance at 0.9 V | 254 Ohm | at most 200 Ohm at ff | selftest |
-| bias start-up, DAC current within 5 percent | see below | at most 2 us | startup |
+| figure | tt | ss | ff | limit | bench |
+|---|---|---|---|---|---|
+| event faults, full-scale 2 MHz sine, five cycles | 0 of 193 events | 0 of 140 | 0 of 251 | 0 | tracking |
+| error node, input-referred, five cycles | 94.5 mV | 98.8 mV | 97.2 mV | at most 75 mV | tracking |
+| power, full-scale 2 MHz sine | 234 uW | 161 uW | 350 uW | at most 350 uW at tt | tracking |
+| reversal step at the IF pins, 1 kOhm sources | 9.0 mV | 8.1 mV | 10.3 mV | | tracking |
+| coupling gain g | 0.757 | 0.779 | 0.734 | | slope |
+| DAC slope, input-referred, smaller of up and down | 11.9 mV/ns | 9.19 mV/ns | 15.9 mV/ns | at least 7.5 mV/ns | slope |
+| static window, mean and 3 sigma of 30 samples | 51.4, 24.2 to 78.7 mV | 24.2 to 78.7 mV | 23.5 to 78.6 mV | 35 to 65 mV | window |
+| loop delay, worst of idle and full-scale events | 4.71 ns | 6.16 ns | 3.69 ns | at most 3 ns, extracted | loopdelay |
+| loop delay, idle loop only | 4.31 ns | 5.39 ns | 3.54 ns | | loopdelay |
+| comparator delay, 6.9 mV/ns node ramp | 4.13 ns | 4.92 ns | 3.55 ns | 1.9 ns budget | comparator |
+| comparator delay, 3.1 mV/ns node ramp | 4.84 ns | 5.87 ns | 4.05 ns | 2.2 ns budget | comparator |
+| comparator systematic threshold error | -0.45 mV | 0.17 mV | -1.05 mV | 0.5 mV budget | comparator |
+| common-mode loop phase margin | 67.3 deg | 66.4 deg | 68.3 deg | at least 45 deg | cmfb |
+| common-mode loop unity gain | 3.0 MHz | 2.5 MHz | 3.6 MHz | | cmfb |
+| self-oscillation frequency, test mode | 40.4 MHz | 32.8 MHz | 50.1 MHz | 25 to 100 MHz | selftest |
+| self-test count and its error against 1.6 us times the frequency | 64, 0.62 | 52, 0.55 | 80, 0.09 | within 1 | selftest |
+| test-mode gate resistance at 0.9 V common mode | 518 Ohm | 20.9 kOhm | 141 Ohm | at most 200 Ohm at ff | selftest |
+| bias start-up, DAC current within 5 percent, worst of the four starts | 0.72 us | 1.19 us | 0.49 us | at most 2 us | startup |
+| events in the last 0.5 us of a start, fewest of the four starts | 42 | 31 | 53 | at least 1 | startup |
 
 The rows that are not met yet, and the parts of the specification that are not built yet, are listed with their reasons in signoff/pending, which CI prints.
 
