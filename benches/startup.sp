@@ -6,9 +6,11 @@ startup: DAC bias current and events after a supply ramp, en with the supply or 
 .param ten = 0
 .param tready = {ten > 0 ? tramp + ten : tramp * 1.62 / vdd}
 .param tstop = {tready + 2.5u}
+.param tend = {tstop + 10n}
 .csparam vdd = {vdd}
 .csparam tready = {tready}
 .csparam tstop = {tstop}
+.csparam tend = {tend}
 
 * SUPPLY RAMP AND ENABLE
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
@@ -50,7 +52,7 @@ let full_ua = full * 1e6
 echo "full_ua = $&full_ua"
 
 save v(inc) v(dec) @m.xdut.xcommutator.xm_ref_casc.msky130_fd_pr__nfet_01v8[id]
-tran 0.1n $&tstop 0 0.2n
+tran 0.1n $&tend 0 0.2n
 let ratio = @m.xdut.xcommutator.xm_ref_casc.msky130_fd_pr__nfet_01v8[id] / $full_current
 meas tran settled when ratio=0.95 cross=last
 meas tran high_side max ratio from=$&tready

@@ -37,8 +37,7 @@ cdec dec 0 50f
 .ic v(xdut.xcommutator.state)=0 v(xdut.xcommutator.stateb)={vdd}
 
 * COUPLING GAIN
-* The loop has no DC operating point, so g is read in the same run from a copy of the error node
-* whose steering is forced by the bench.
+* g is read in the same run from a copy of the error node whose steering is forced by the bench.
 .include benches/gain_probe.inc
 vddr vddr 0 {vdd}
 xprobe vddr en vthp vthn gain_probe

@@ -206,6 +206,14 @@ def test_startup_counts_only_the_last_half_microsecond(tmp_path, capsys):
     assert float(figures["events_min"]) == expected
 
 
+def test_startup_that_stops_early_fails(tmp_path):
+    time = np.arange(0, 3e-6, 0.5e-9)
+    columns = {"time": time, "inc": pulses(time, [2.8e-6]), "dec": pulses(time, [2.9e-6]),
+               "logic": np.full_like(time, 1.8), "stop": np.full_like(time, 3.2e-6)}
+    write_table(tmp_path / "startup.txt", columns)
+    assert events.main(["startup", str(tmp_path / "startup.txt")]) == 1
+
+
 # BAD INPUT
 
 def test_missing_table_fails(tmp_path):

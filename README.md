@@ -91,4 +91,4 @@ The project needs `signoff`, the sign-off command of this machine, together with
 | rtl/ | the self-test controller |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest tests of the measurements, with their inputs in tests/cases/ |
-| doc/ | design review, design notes and CPU times |
+| doc/ | design review, design notes, CPU times and the tracking plot |
