@@ -20,7 +20,7 @@ The IF is coupled through two 0.5 pF MIM capacitors onto a floating differential
 
 ## Results
 
-Figures of the first cut, from the schematic with estimated wire loads. Each figure comes from a `signoff sim` run of the bench named at the corner of its column: tt is 1.8 V and 27 C, ss is 1.62 V and -20 C with high resistor and capacitor corners, ff is 1.98 V and 85 C with low ones. The sign-off run in CI repeats every bench and writes its own table to build/signoff/bustle_delta/.
+Figures of the first cut, from the schematic with estimated wire loads. Each figure comes from the bench named, run at the corner of its column by `signoff run` in one `.ci/run` on a fresh clone (the same figures came out of the `signoff sim` runs of each bench alone): tt is 1.8 V and 27 C, ss is 1.62 V and -20 C with high resistor and capacitor corners, ff is 1.98 V and 85 C with low ones. Every CI run writes its own table to build/signoff/bustle_delta/spec/table.md.
 
 | figure | tt | ss | ff | limit | bench |
 |---|---|---|---|---|---|
@@ -30,7 +30,7 @@ Figures of the first cut, from the schematic with estimated wire loads. Each fig
 | reversal step at the IF pins, 1 kOhm sources | 9.0 mV | 8.1 mV | 10.3 mV | | tracking |
 | coupling gain g | 0.757 | 0.779 | 0.734 | | slope |
 | DAC slope, input-referred, smaller of up and down | 11.9 mV/ns | 9.19 mV/ns | 15.9 mV/ns | at least 7.5 mV/ns | slope |
-| static window, mean and 3 sigma of 30 samples | 51.4, 24.2 to 78.7 mV | 24.2 to 78.7 mV | 23.5 to 78.6 mV | 35 to 65 mV | window |
+| static window, mean (and mean plus and minus 3 sigma) of 30 samples | 51.4 (24.2 to 78.7) mV | 51.4 (24.2 to 78.7) mV | 51.1 (23.5 to 78.6) mV | 35 to 65 mV at 3 sigma | window |
 | loop delay, worst of idle and full-scale events | 4.71 ns | 6.16 ns | 3.69 ns | at most 3 ns, extracted | loopdelay |
 | loop delay, idle loop only | 4.31 ns | 5.39 ns | 3.54 ns | | loopdelay |
 | comparator delay, 6.9 mV/ns node ramp | 4.13 ns | 4.92 ns | 3.55 ns | 1.9 ns budget | comparator |
@@ -42,7 +42,7 @@ Figures of the first cut, from the schematic with estimated wire loads. Each fig
 | self-test count and its error against 1.6 us times the frequency | 64, 0.62 | 52, 0.55 | 80, 0.09 | within 1 | selftest |
 | test-mode gate resistance at 0.9 V common mode | 518 Ohm | 20.9 kOhm | 141 Ohm | at most 200 Ohm at ff | selftest |
 | bias start-up, DAC current within 5 percent, worst of the four starts | 0.72 us | 1.19 us | 0.49 us | at most 2 us | startup |
-| events in the last 0.5 us of a start, fewest of the four starts | 42 | 31 | 53 | at least 1 | startup |
+| events in the last 0.5 us of a start, fewest of the four starts | 43 | 30 | 54 | at least 1 | startup |
 
 The rows that are not met yet, and the parts of the specification that are not built yet, are listed with their reasons in signoff/pending, which CI prints.
 
