@@ -74,3 +74,6 @@ Operating point of the closed loop
 
 Node sweep for the window
    A DC sweep of the node through the comparators took more than ten CPU minutes at one corner. The window bench now ramps the node at about 33 mV/us through 200 kOhm, up for the inc trip and down for the dec trip.
+
+Start-up run cut short
+   One start-up run at ff failed its event count because the transient ended a few nanoseconds before the measured span. The deck's end time reached ngspice through a six-digit string. The transient now runs 10 ns past the span.
