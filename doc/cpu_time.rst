@@ -1,7 +1,7 @@
 CPU time of the benches
 =======================
 
-The table gives ngspice's total analysis time, in seconds, for each bench at each corner, read from the ``rusage all`` report at the end of every run log of one ``.ci/run`` on a fresh clone of the first cut. That run had up to eight simulations sharing the machine's eight cores, so these figures are higher than a run alone would take: the tracking bench took 453 s and the self-test bench 289 s of user time when each ran alone at tt. The sign-off command spent 1236 s of wall time on its spec check.
+The table gives ngspice's total analysis time, in seconds, for each bench at each corner, as the ``rusage all`` report at the end of each run log states it. The logs are those of one ``.ci/run`` on a fresh clone of the commit that added the slew boost, which had up to eight simulations sharing the machine's eight cores, so the figures are higher than a run alone would take. In earlier runs alone at tt, before the slew boost, the tracking bench took 453 s and the self-test bench 289 s of user time. The sign-off command spent 1236 s of wall time on its spec check.
 
 .. list-table::
    :header-rows: 1

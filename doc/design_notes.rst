@@ -70,7 +70,7 @@ Balanced steering shorts the node
    With set and rst both high, both steering switches conduct and join errp and errn through a few kOhm, so a balanced commutator cannot be used to measure the coupling gain or to sweep the node. The coupling gain is read instead from a copy of the node whose steering is forced up, down and up again against a -5 mV/ns input ramp (benches/gain_probe.inc).
 
 Operating point of the closed loop
-   The first tracking run started with both latch outputs low, both steering switches off and the node at the supply. The common-mode loop slewed for hundreds of nanoseconds, the node fell out of range and the loop stopped after 0.25 us. The closed-loop decks now set the latch and hold the node at its common mode for the operating point only.
+   The first tracking run started with both latch outputs low, both steering switches off and the node at the supply. The common-mode loop slewed for hundreds of nanoseconds, the node fell out of range and the loop stopped after 0.25 us. Setting the latch and holding the node at its common mode for the operating point fixed tt, but at ss the held node left pg 0.2 V off its working level and the loop died after 0.1 us. The closed-loop decks now set only the latch for the operating point, the node rests against a rail with its common mode regulated, and the loop pulls it into the window within 0.2 us, ahead of the measured span.
 
 Node sweep for the window
    A DC sweep of the node through the comparators took more than ten CPU minutes at one corner. The window bench now ramps the node at about 33 mV/us through 200 kOhm, up for the inc trip and down for the dec trip.
