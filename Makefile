@@ -1,5 +1,9 @@
-PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+
+# The benches' post scripts call python3, so the project's environment comes first on the path.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all sim test check clean
 
@@ -9,11 +13,17 @@ build/selftest.vvp: rtl/selftest.sv benches/selftest_cosim.sv
 	mkdir -p build
 	iverilog -g2012 -s selftest_cosim -o $@ $^
 
-sim: all
-	signoff sim signoff/bustle_delta.toml tracking --corner tt
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+# A missed row still gives its plot; make check gives the verdict.
+sim: all $(VENV)/installed
+	signoff sim signoff/bustle_delta.toml tracking --corner tt || echo "make sim: a row is missed or the run failed at tt, see above"
 	$(PYTHON) benches/plot_tracking.py build/signoff/bustle_delta.sim.tracking/spec/tracking/tt/tracking.txt build/tracking.png
 
-test:
+test: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
 check: all test

@@ -5,6 +5,7 @@ loopdelay: threshold crossing to DAC current reversal, idle and under a full-sca
 .param fin = 2meg
 .param tsine = 800n
 .param tstop = {tsine + 1 / fin}
+.param tend = {tstop + tail}
 .csparam vt = {vt}
 .csparam tsine = {tsine}
 .csparam tstop = {tstop}
@@ -27,17 +28,16 @@ xdut vdd 0 vinp vinn vthp vthn en short inc dec bustle_delta
 cinc inc 0 50f
 cdec dec 0 50f
 
-* The loop has no DC operating point, and a symmetric latch would sit metastable in it. The latch is
-* set for the operating point only, where the node then rests against a rail with its common mode
-* regulated, and the loop pulls it into the window within the first 0.2 us.
-.ic v(xdut.xcommutator.state)=0 v(xdut.xcommutator.stateb)={vdd}
+.include benches/latch_start.inc
+
+.tran 10p {tend} 0 20p
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.errp) v(xdut.errn) v(xdut.xcommutator.gate_p) v(xdut.xcommutator.gate_n)
-tran 10p $&tstop 0 20p
+run
 
 * The steering gate difference falls through zero when the DAC turns to pull e down.
 let error = v(xdut.errp) - v(xdut.errn)
@@ -46,7 +46,7 @@ let threshold = 0 * time + vt
 let idle_start = 0 * time + 300n
 let idle_stop = 0 * time + tsine - 20n
 let start = 0 * time + tsine
-let stop = 0 * time + tstop - 15n
+let stop = 0 * time + tstop
 wrdata loopdelay.txt error drive threshold idle_start idle_stop start stop
 rusage all
 .endc

@@ -32,10 +32,7 @@ xdut vdd 0 vinp vinn vthp vthn en short inc dec bustle_delta
 cinc inc 0 50f
 cdec dec 0 50f
 
-* The loop has no DC operating point, and a symmetric latch would sit metastable in it. The latch is
-* set for the operating point only, where the node then rests against a rail with its common mode
-* regulated, and the loop pulls it into the window within the first 0.2 us.
-.ic v(xdut.xcommutator.state)=0 v(xdut.xcommutator.stateb)={vdd}
+.include benches/latch_start.inc
 
 * CONTROLLER, LIMITS 40 TO 160 COUNTS
 * Bridge delays and edges of a small standard cell, not XSPICE's 1 ns defaults.
@@ -65,12 +62,14 @@ acontroller [test tclk incd lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 hi0 hi1 hi2 hi3 hi4 
 aout [shortd passd c0 c1 c2 c3 c4 c5 c6 c7] [short pass b0 b1 b2 b3 b4 b5 b6 b7] fromcontroller
 .model fromcontroller dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 
+.tran 20p {tstop} 0 50p
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(inc) v(short) v(pass) v(sp) v(vinp) v(vinn) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(b6) v(b7)
-tran 20p $&tstop 0 50p
+run
 
 let across = v(vinp) - v(vinn)
 let through = v(sp) - v(vinp)

@@ -1,4 +1,4 @@
-slope: DAC slopes, coupling gain and reversal step through the 1 kOhm sources, steering forced
+slope: DAC slopes, gain gain and reversal step through the 1 kOhm sources, steering forced
 
 .include benches/thresholds.inc
 .include benches/gain_probe.inc
@@ -14,18 +14,11 @@ set num_threads=1
 save v(xprobe.errp) v(xprobe.errn) v(xprobe.vinp) v(xprobe.vinn) v(xprobe.sp) v(xprobe.sn)
 tran 10p 100n 0 20p
 let error = v(xprobe.errp) - v(xprobe.errn)
-let pins = v(xprobe.vinp) - v(xprobe.vinn)
 let drop = v(xprobe.sp) - v(xprobe.vinp) - v(xprobe.sn) + v(xprobe.vinn)
 
-meas tran up_a find error at=32n
-meas tran up_b find error at=48n
 meas tran down_a find error at=52n
 meas tran down_b find error at=68n
-meas tran ramp_a find error at=72n
-meas tran ramp_b find error at=88n
-meas tran pins_a find pins at=72n
-meas tran pins_b find pins at=88n
-let gain = ((ramp_b - ramp_a) - (up_b - up_a)) / (pins_b - pins_a)
+source $ROOT/benches/gain_probe.ngs
 let slope_up = (up_b - up_a) / 16 / gain * 1e3
 let slope_down = (down_a - down_b) / 16 / gain * 1e3
 let slope_min = min(slope_up, slope_down)

@@ -6,11 +6,10 @@ startup: DAC bias current and events after a supply ramp, en with the supply or 
 .param ten = 0
 .param tready = {ten > 0 ? tramp + ten : tramp * 1.62 / vdd}
 .param tstop = {tready + 2.5u}
-.param tend = {tstop + 10n}
+.param tend = {tstop + tail}
 .csparam vdd = {vdd}
 .csparam tready = {tready}
 .csparam tstop = {tstop}
-.csparam tend = {tend}
 
 * SUPPLY RAMP AND ENABLE
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
@@ -41,6 +40,8 @@ rrinc rib_inc 0 100k
 rrdec rib_dec 0 100k
 rrcmfb rib_cmfb 0 100k
 
+.tran 0.1n {tend} 0 0.2n
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -52,7 +53,7 @@ let full_ua = full * 1e6
 echo "full_ua = $&full_ua"
 
 save v(inc) v(dec) @m.xdut.xcommutator.xm_ref_casc.msky130_fd_pr__nfet_01v8[id]
-tran 0.1n $&tend 0 0.2n
+run
 let ratio = @m.xdut.xcommutator.xm_ref_casc.msky130_fd_pr__nfet_01v8[id] / $full_current
 meas tran settled when ratio=0.95 cross=last
 meas tran high_side max ratio from=$&tready

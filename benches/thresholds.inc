@@ -1,3 +1,7 @@
 * Vt is 25 mV times the coupling gain measured by the slope bench at tt (g = 0.757).
 .param vt = 18.9m
 .param cm = 0.9
+
+* Closed-loop decks run this far past their measured span, so that a crossing near its end still
+* gets its event.
+.param tail = 20n

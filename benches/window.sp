@@ -47,15 +47,7 @@ let error = v(errp) - v(errn)
 meas tran inc_trip find error when v(incout)=$&half rise=1
 meas tran dec_trip find error when v(decout)=$&half rise=1 from=1.9u
 
-let probe_error = v(xprobe.errp) - v(xprobe.errn)
-let probe_pins = v(xprobe.vinp) - v(xprobe.vinn)
-meas tran up_a find probe_error at=32n
-meas tran up_b find probe_error at=48n
-meas tran ramp_a find probe_error at=72n
-meas tran ramp_b find probe_error at=88n
-meas tran pins_a find probe_pins at=72n
-meas tran pins_b find probe_pins at=88n
-let gain = ((ramp_b - ramp_a) - (up_b - up_a)) / (pins_b - pins_a)
+source $ROOT/benches/gain_probe.ngs
 
 let window = (inc_trip - dec_trip) / gain * 1e3
 let inc_trip_mv = inc_trip * 1e3
