@@ -157,6 +157,32 @@ def loop_delays(time, error, drive, vt, start, stop, limit):
     return np.array(delays)
 
 
+def switch_delays(time, error, drive, set_wave, rst_wave, vt, level, start, stop, limit):
+    """Delay from the comparator output edge to the current reversal that follows each threshold crossing.
+
+    set_wave and rst_wave are the inc and dec comparator outputs, which rise through level when they fire.
+    The edge taken is the last one before the reversal, so a comparator that fires just ahead of the
+    crossing is still counted.
+    """
+    reversals_down = crossings(time, drive, 0.0, rising=False)
+    reversals_up = crossings(time, drive, 0.0, rising=True)
+    delays = []
+    for crossing_times, output, reversals in ((crossings(time, error, vt, True), set_wave, reversals_down),
+                                              (crossings(time, -error, vt, True), rst_wave, reversals_up)):
+        edges = crossings(time, output, level, True)
+        for t in window(crossing_times, start, stop):
+            later = reversals[reversals > t]
+            if len(later) == 0:
+                raise MeasureError(f"no current reversal after the crossing at {t * 1e9:.3f} ns")
+            before = edges[edges < later[0]]
+            if len(before) == 0 or later[0] - before[-1] > limit:
+                raise MeasureError(f"no comparator edge within {limit * 1e9:g} ns before the reversal at {later[0] * 1e9:.3f} ns")
+            delays.append(later[0] - before[-1])
+    if not delays:
+        raise MeasureError("no threshold crossing in the measured span")
+    return np.array(delays)
+
+
 # BENCH REPORTS
 
 def report(name, value):
@@ -185,17 +211,19 @@ def tracking(path):
 
 
 def loopdelay(path):
-    table = read_table(path, ["error", "drive", "threshold", "idle_start", "idle_stop", "start", "stop"])
+    table = read_table(path, ["error", "drive", "comparator_inc", "comparator_dec", "threshold", "idle_start", "idle_stop", "start", "stop", "logic"])
     time, error, drive = table["time"], table["error"], table["drive"]
-    vt = constant(table, "threshold")
-    idle = loop_delays(time, error, drive, vt, constant(table, "idle_start"), constant(table, "idle_stop"), 10e-9)
+    vt, logic = constant(table, "threshold"), constant(table, "logic")
+    spans = ((constant(table, "idle_start"), constant(table, "idle_stop")), (constant(table, "start"), constant(table, "stop")))
+    idle, signal = (loop_delays(time, error, drive, vt, start, stop, 10e-9) for start, stop in spans)
     if len(idle) < 20:
         raise MeasureError(f"only {len(idle)} idle events, 20 are needed")
-    idle = idle[:20]
-    signal = loop_delays(time, error, drive, vt, constant(table, "start"), constant(table, "stop"), 10e-9)
-    report("idle_delay_ns", 1e9 * float(np.max(idle)))
+    switching = np.concatenate([switch_delays(time, error, drive, table["comparator_inc"], table["comparator_dec"], vt, logic / 2, start, stop, 5e-9)
+                                for start, stop in spans])
+    report("idle_delay_ns", 1e9 * float(np.max(idle[:20])))
     report("slow_approach_ns", 1e9 * float(np.max(signal)))
-    report("delay_ns", 1e9 * float(max(np.max(idle), np.max(signal))))
+    report("delay_ns", 1e9 * float(max(np.max(idle[:20]), np.max(signal))))
+    report("switch_ns", 1e9 * float(np.max(switching)))
 
 
 def selftest(path):

@@ -6,6 +6,7 @@ loopdelay: threshold crossing to DAC current reversal, idle and under a full-sca
 .param tsine = 800n
 .param tstop = {tsine + 1 / fin}
 .param tend = {tstop + tail}
+.csparam vdd = {vdd}
 .csparam vt = {vt}
 .csparam tsine = {tsine}
 .csparam tstop = {tstop}
@@ -36,18 +37,21 @@ cdec dec 0 50f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xdut.errp) v(xdut.errn) v(xdut.xcommutator.gate_p) v(xdut.xcommutator.gate_n)
+save v(xdut.errp) v(xdut.errn) v(xdut.xcommutator.gate_p) v(xdut.xcommutator.gate_n) v(xdut.set) v(xdut.rst)
 run
 
 * The steering gate difference falls through zero when the DAC turns to pull e down.
 let error = v(xdut.errp) - v(xdut.errn)
 let drive = v(xdut.xcommutator.gate_n) - v(xdut.xcommutator.gate_p)
+let comparator_inc = v(xdut.set)
+let comparator_dec = v(xdut.rst)
 let threshold = 0 * time + vt
+let logic = 0 * time + vdd
 let idle_start = 0 * time + 300n
 let idle_stop = 0 * time + tsine - 20n
 let start = 0 * time + tsine
 let stop = 0 * time + tstop
-wrdata loopdelay.txt error drive threshold idle_start idle_stop start stop
+wrdata loopdelay.txt error drive comparator_inc comparator_dec threshold logic idle_start idle_stop start stop
 rusage all
 .endc
 

@@ -146,6 +146,37 @@ def test_loop_delay_without_reversal_fails():
         events.loop_delays(time, error, np.ones_like(time), 18e-3, 0, 40e-9, 10e-9)
 
 
+def two_events(first, second):
+    """An up crossing at 5 ns and a down crossing at 25 ns, each comparator firing 1 ns later and the
+    current reversing first and second after its comparator edge."""
+    time = np.linspace(0, 40e-9, 8001)
+    error = np.where((time > 5e-9) & (time < 25e-9), 0.05, -0.05)
+    fire_inc = np.where((time > 6e-9) & (time < 8e-9), 1.8, 0.0)
+    fire_dec = np.where((time > 26e-9) & (time < 28e-9), 1.8, 0.0)
+    drive = np.where((time > 6e-9 + first) & (time < 26e-9 + second), -1.0, 1.0)
+    return time, error, drive, fire_inc, fire_dec
+
+
+def test_switch_delay_is_read_from_the_comparator_edge():
+    time, error, drive, fire_inc, fire_dec = two_events(0.4e-9, 0.4e-9)
+    delays = events.switch_delays(time, error, drive, fire_inc, fire_dec, 18e-3, 0.9, 0, 30e-9, 5e-9)
+    assert len(delays) == 2
+    assert delays == pytest.approx([0.4e-9, 0.4e-9], abs=0.02e-9)
+
+
+def test_switch_delay_picks_the_larger_in_both_orders():
+    for first, second in ((0.3e-9, 0.7e-9), (0.7e-9, 0.3e-9)):
+        time, error, drive, fire_inc, fire_dec = two_events(first, second)
+        delays = events.switch_delays(time, error, drive, fire_inc, fire_dec, 18e-3, 0.9, 0, 30e-9, 5e-9)
+        assert np.max(delays) == pytest.approx(0.7e-9, abs=0.02e-9)
+
+
+def test_switch_delay_with_swapped_comparators_fails():
+    time, error, drive, fire_inc, fire_dec = two_events(0.4e-9, 0.4e-9)
+    with pytest.raises(events.MeasureError):
+        events.switch_delays(time, error, drive, fire_dec, fire_inc, 18e-3, 0.9, 0, 30e-9, 5e-9)
+
+
 # BENCH REPORTS
 
 def test_tracking_report_refers_the_error_to_the_input(tmp_path, capsys):
