@@ -33,6 +33,66 @@ PMOS half-current sources
 Dummy switches
    A half-width dummy overcompensated the steering kick at ff (-1.44 mV in e) because its channel forms at the high supply. A 1.68 um switch with a 0.42 um dummy gives the smallest worst case, 0.83 mV.
 
+Latch delay measure
+   The commutator bench times the latch from set or rst at half supply to the point where the two steering gates are equal. On the schematic at ss this point lies within 3 ps of the crossover of the two switch currents. The difference of the currents at the errp and errn pins crosses up to 70 ps away from it, because it also carries the charge that the gate edges kick through the switches and dummies. The bench prints it as pin_ns, and no row is set on it.
+
+Latch delay with the drawn wiring
+   The first floorplan ran every net of the latch and its drivers on long tracks to metal3 risers at the right edge of the cell. Extracted, each of these nets carried 30 to 37 fF, most of it coupling between neighbouring tracks and risers (about 14 fF from state to each of stateb and rstb), and the latch took 2.52 ns at ss against its 0.6 ns limit (1.54 ns at tt, 1.12 ns at ff, commutator bench, extracted). On the schematic with the first-cut sizes, 5 fF on each of the eight latch and driver nets already gave 0.58 ns at ss and 10 fF gave 0.86 ns, so no realistic wiring fits the minimum-size gates. Two changes fixed it:
+
+   - The logic now sits in its own block of twelve NMOS and PMOS columns beside the analog rows, each riser stands next to the device that drives its net, and the tracks are packed into short lanes. The latch and driver nets carry 5 to 10 fF.
+   - The input inverters, the latch, state_buf and stateb_buf, and the gate drivers are twice as wide. With 5 fF on each net this gives 0.40 ns at ss on the schematic, against 0.58 ns before.
+
+   The table gives latch_ns in ns from the commutator bench, run by ``signoff run`` on the commutator's own configuration (extracted) and by ``signoff sim`` with ``--schematic``.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - latch_ns
+        - tt
+        - ss
+        - ff
+      * - schematic, no wire load
+        - 0.190
+        - 0.272
+        - 0.149
+      * - extracted
+        - 0.345
+        - 0.508
+        - 0.269
+
+Gate stubs too close to the strips
+   The first layout had 36 KLayout m1.2 and 144 Magic met1.2 errors. Each gate stub started 0.16 um past the centre of its contact, so it came within 0.115 um of the source and drain strips. The stubs now start at the contact centre.
+
+Two fingers of 0.15 um
+   For two fingers of 0.15 um the kit's generator puts one gate contact on each side and shifts the diffusion, so the drawn gate bar missed one finger. LVS found 18 PMOS against 16, with a gate on vdd. The 3.36 um driver PMOS is now drawn as one finger.
+
+Extracted commutator in the loop
+   With the drawn commutator in the loop benches at tt, the coupling gain falls from 0.757 to 0.750, because the error node gains about 10 fF on each side. The other figures move by less than 1 percent.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure, tt
+        - schematic
+        - extracted
+      * - coupling gain g (slope)
+        - 0.757
+        - 0.750
+      * - DAC slope, smaller of up and down (slope)
+        - 11.86 mV/ns
+        - 11.88 mV/ns
+      * - reversal step (slope)
+        - 9.02 mV
+        - 8.96 mV
+      * - common-mode phase margin (cmfb)
+        - 67.3 deg
+        - 67.2 deg
+      * - common-mode unity gain (cmfb)
+        - 3.00 MHz
+        - 2.98 MHz
+
+   Extraction renumbers the devices, so the start-up bench no longer finds the tail reference device whose current it reads (xm_ref_casc), and every start at tt fails with "no such device". It needs another way to read the DAC current.
+
 Bias
 ----
 
