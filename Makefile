@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 # The benches' post scripts call python3, so the project's environment comes first on the path.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all sim test check clean
+.PHONY: all layout sim test check clean
 
 all: build/selftest.vvp
 
@@ -18,15 +18,23 @@ $(VENV)/installed: requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 
+layout: build/layout/commutator.gds
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null > build/layout/$*.log 2>&1
+	test -s $@ || (tail -20 build/layout/$*.log; exit 1)
+
 # A missed row still gives its plot; make check gives the verdict.
-sim: all $(VENV)/installed
+sim: all layout $(VENV)/installed
 	signoff sim signoff/bustle_delta.toml tracking --corner tt || echo "make sim: a row is missed or the run failed at tt, see above"
 	$(PYTHON) benches/plot_tracking.py build/signoff/bustle_delta.sim.tracking/spec/tracking/tt/tracking.txt build/tracking.png
 
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
-check: all test
+check: all layout test
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
