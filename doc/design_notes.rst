@@ -18,11 +18,109 @@ Large input pair
 Delay
    Three attempts (resistive preamplifier with a matched gain stage, a sweep of about 50 sizings, and a current-mode version with replica inverters) gave 4.1, 3.1 at 54 to 60 uA, and 3.7 ns against the 1.9 ns budget. The preamplifier output carries about 30 fF at about 5 uA a device, which is too slow for a 6.9 mV/ns ramp within 45 uA. The row stays pending with the attempts recorded.
 
+   The comparator bench now also runs a 14 mV/ns ramp and a step to 33 mV beyond Vt, and the step comes first, while the node still sits at zero. The first cut then measures as below (comparator bench, schematic). Its 6.9 mV/ns figure at ss rose from 4.92 to 5.19 ns because that ramp now starts from the node left 2.6 mV low by the step, so the slow internal nodes start further from balance.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - 6.9 mV/ns
+        - 3.1 mV/ns
+        - 14 mV/ns
+        - step
+        - threshold error
+        - current
+      * - ss
+        - 5.19 ns
+        - 5.86 ns
+        - 4.48 ns
+        - 3.82 ns
+        - 0.17 mV
+        - 27.9 uA
+      * - tt
+        - 4.23 ns
+        - 4.84 ns
+        - 3.67 ns
+        - 3.08 ns
+        - -0.45 mV
+        - 36.1 uA
+      * - ff
+        - 3.60 ns
+        - 4.04 ns
+        - 3.17 ns
+        - 2.61 ns
+        - -1.05 mV
+        - 48.5 uA
+
+   At ss the internal nodes show where the time goes. In the 33 mV step, sense crosses diode 1.5 ns after the node crosses Vt and rise reaches half supply 3.6 ns after it. The gain stage's PMOS copies see only about 25 mV of swing on sense, so rise is charged by a small difference of two currents.
+
 Offset
    A 30-sample run gave 4.6 mV sigma at the node against the 1.8 mV budget. The pair's matching coefficient is near 4.9 mV um, so 1.8 mV needs about 20 um2 a device and about 100 fF on each node input, which the node's coupling gain cannot afford. This is a trade-off for the next revision, not a sizing slip.
 
+   In the kit's models only the threshold voltage mismatches, at 3.36 mV um for one nfet_01v8, so a pair of 16 um2 devices gives 1.3 mV and a threshold array of four times that area 0.65 mV. Every stage after the preamplifier is divided only by the preamplifier's gain. In attempt 3 below, a second stage of 1 um2 NMOS and 1.2 um2 PMOS devices behind a gain of 2.6 raised the sigma at the node to 3.1 mV (inc trip) and 3.5 mV (dec trip) at ss (window bench, 30 samples, schematic). The 3 sigma window then spanned 22.8 to 64.3 mV against 35 to 65 mV.
+
 Systematic threshold at ff
    At ff the trip sits 1.2 mV below Vt. The threshold array's transconductance is about 4 percent short of the signal pair's (0.8 mV) and the gain stage adds 0.4 mV.
+
+Revision for speed and offset
+   Three attempts were made against the revised budgets (at ss: 1.4 ns at 6.9 mV/ns, 1.8 ns at 3.1 mV/ns, 1.6 mV offset sigma, 0.5 mV threshold error, 60 uA). All three share a new front end:
+
+   - a signal pair of w=16 l=1 (16 um2) and a threshold array of four such devices in two series strings, each pair on its own tail from unit mirrors of ib
+   - NMOS cascodes between the pair drains and res_high_po loads of 15 to 21 kOhm, because the 48 um of pair drains otherwise put about 70 fF on the load nodes
+   - an NMOS pair with a PMOS mirror that turns the preamplifier output into one current
+
+   The figures come from the comparator bench with the candidate cell in place of cells/comparator.spice, at ss and schematic unless stated.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - attempt
+        - 6.9 mV/ns
+        - 3.1 mV/ns
+        - 14 mV/ns
+        - step
+        - threshold error
+        - current
+      * - 1, CMOS inverter with 100 kOhm shunt feedback, a copy of it, output inverter
+        - 2.99 ns
+        - 3.13 ns
+        - 2.74 ns
+        - 2.26 ns
+        - -1.93 mV
+        - 39.8 uA
+      * - 2, NMOS stage with a 80 kOhm load and 40 kOhm shunt feedback, a copy of it, output inverter, tails of 4, 4 and 3 units
+        - 1.85 ns
+        - 1.63 ns
+        - 1.85 ns
+        - 1.71 ns
+        - -3.01 mV
+        - 57.6 uA
+      * - 3, as 2 with tails of 3, 3 and 2 units and a 120 kOhm load
+        - 2.66 ns
+        - 2.61 ns
+        - 2.57 ns
+        - 2.37 ns
+        - -2.60 mV
+        - 41.7 uA
+      * - 3 at tt
+        - 2.15 ns
+        - 2.01 ns
+        - 2.11 ns
+        - 1.84 ns
+        - -1.85 mV
+        - 55.2 uA
+
+   - Attempt 1 was dropped because a CMOS inverter held at its trip point carries only 1.8 uA at ss (n 1/0.15, p 2/0.15), against 25 uA at tt and 81 uA at ff. At ss its output slewed about 0.5 V through the feedback resistor, and the two inverters took about 1 ns of the delay.
+   - Attempt 2 replaced the inverters by NMOS stages with resistor loads, whose speed does not depend on the weak pfet. It is the fastest, but it draws about 72 uA at tt (operating point), which would take the IP over 315 uW.
+   - Attempt 3 cut the currents to fit the power budget and lost most of the gain. It misses the delay, offset and threshold budgets, and in the tracking bench at tt the loop never started (no events, error node at 2.7 V, schematic). It was not kept.
+
+   The first cut therefore stays in place. The preamplifier alone reaches balance 2.2 mV (at its output) before the node reaches Vt at ss, so the series threshold strings at w=16 l=1 fall about 5 percent short of the signal device's transconductance. The rest of the threshold error comes from the second stage's mirror, whose output sits about 0.3 V above its diode at ss, and from the output inverter, which trips about 0.1 V away from the balance level of the NMOS stages.
+
+Cascode bias in the ib path
+   A diode-connected nfet stacked on the bias diode gave the cascode gate voltage without extra current, but it raised ib_inc to 1.51 V at ss and left the bias block's PMOS output with 0.11 V. The cascode gates were tied to the load's common node instead, which keeps both the pairs and the cascodes saturated at ss and ff.
+
+Node loading by the larger pair
+   With 16 um2 signal devices in both comparators the coupling gain fell from 0.757 to 0.640 at tt (slope bench, schematic), and Vt would follow it to 16.0 mV. In the comparator bench the gain then spans 0.64 at ff to 0.69 at ss, because the gate capacitance does not follow the MIM corners, and one gain figure no longer keeps all three node slopes within 5 percent.
 
 Commutator and pulse generator
 ------------------------------
