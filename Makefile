@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 # The benches' post scripts call python3, so the project's environment comes first on the path.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all sim test check clean
+.PHONY: all sim test check crossed clean
 
 all: build/selftest.vvp
 
@@ -28,6 +28,10 @@ test: $(VENV)/installed
 
 check: all test
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# Crossed corners, outside CI
+crossed: all $(VENV)/installed
+	signoff run signoff/crossed/corners.toml
 
 clean:
 	rm -rf build

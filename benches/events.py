@@ -224,7 +224,76 @@ def startup(path):
     report("events_min", sum(events))
 
 
-BENCHES = {"tracking": tracking, "loopdelay": loopdelay, "selftest": selftest, "startup": startup}
+# WAKE-UP
+
+def supply_ready(time, supply, level, tolerance=1e-3):
+    """Time from which the supply stays at level or above; the slow corner's supply ends exactly at level."""
+    low = np.nonzero(supply < level - tolerance)[0]
+    if len(low) == 0:
+        return float(time[0])
+    last = low[-1]
+    if last == len(time) - 1:
+        raise MeasureError(f"the supply never stays above {level:g} V")
+    v0, v1 = supply[last], supply[last + 1]
+    return float(time[last] + (level - tolerance - v0) * (time[last + 1] - time[last]) / (v1 - v0))
+
+
+def enable_ready(time, enable, logic):
+    """Time of the last rise of en through half the supply."""
+    if enable[-1] < logic / 2:
+        raise MeasureError("en is low at the end of the run")
+    rises = crossings(time, enable, logic / 2)
+    if len(rises) == 0:
+        raise MeasureError("en never rises")
+    return float(rises[-1])
+
+
+def last_fault(time, error, limit, event_times, start, stop, longest_gap):
+    """End of the last span after start in which the converter does not track.
+
+    A span is an excursion of |error| beyond limit, or a gap of more than longest_gap between
+    events (counting from start), so that a held or dead node cannot pass as tracking.
+    """
+    span = (time >= start) & (time <= stop)
+    index = np.nonzero(span & (np.abs(error) > limit))[0]
+    end = start
+    if len(index):
+        last = index[-1]
+        if last + 1 < len(time) and time[last + 1] <= stop:
+            e0, e1 = abs(error[last]), abs(error[last + 1])
+            end = time[last] + (e0 - limit) * (time[last + 1] - time[last]) / (e0 - e1)
+        else:
+            end = stop
+    events = np.concatenate([[start], window(event_times, start, stop), [stop]])
+    gaps = np.nonzero(np.diff(events) > longest_gap)[0]
+    if len(gaps):
+        end = max(end, events[gaps[-1] + 1])
+    return float(end)
+
+
+def wakeup(path):
+    table = read_table(path, ["vdd", "en", "error", "inc", "dec", "gain", "limit", "stop", "logic"])
+    time, error = table["time"], table["error"]
+    gain, limit = constant(table, "gain"), constant(table, "limit")
+    stop, logic = constant(table, "stop"), constant(table, "logic")
+    if not 0.3 < gain < 1.0:
+        raise MeasureError(f"coupling gain {gain:g} is outside 0.3 to 1")
+    if time[-1] < stop:
+        raise MeasureError(f"run ends at {time[-1] * 1e6:g} us, before {stop * 1e6:g} us")
+    ready = max(supply_ready(time, table["vdd"], 1.62), enable_ready(time, table["en"], logic))
+    if stop - ready < 1e-6:
+        raise MeasureError(f"only {(stop - ready) * 1e6:.3g} us of run after the supply and en are up")
+    events = np.sort(np.concatenate([crossings(time, table[name], logic / 2) for name in ("inc", "dec")]))
+    if len(window(events, ready, stop)) == 0:
+        raise MeasureError("no event after the supply and en are up")
+    end = last_fault(time, error, limit * gain, events, ready, stop, 100e-9)
+    late = (time >= stop - 1e-6) & (time <= stop)
+    report("wake_us", 1e6 * (end - ready))
+    report("late_error_mv", 1e3 * np.max(np.abs(error[late])) / gain)
+
+
+BENCHES = {"tracking": tracking, "loopdelay": loopdelay, "selftest": selftest, "startup": startup,
+           "wakeup": wakeup}
 
 
 def main(argv=None):

@@ -3,6 +3,8 @@ selftest: self-oscillation count with the controller in d_cosim
 .include benches/thresholds.inc
 .include cells/bustle_delta.spice
 .param ttest = 100n
+.param rif = 1k
+.csparam rif = {rif}
 .param tstop = 2.7u
 .csparam vdd = {vdd}
 .csparam ttest = {ttest}
@@ -16,12 +18,13 @@ ven en 0 {vdd}
 vthp vthp 0 {cm + vt / 2}
 vthn vthn 0 {cm - vt / 2}
 
-* IF HELD AT COMMON MODE
+* IF HELD AT COMMON MODE, OR OPEN
 * The two sides differ by 10 mV so that the closed gates carry a current to measure their resistance.
+* Open pins are 1 GOhm sources, and the gate resistance is then not printed.
 vsp sp 0 {cm + 5m}
 vsn sn 0 {cm - 5m}
-rsp sp vinp 1k
-rsn sn vinn 1k
+rsp sp vinp {rif}
+rsn sn vinn {rif}
 
 * TESTER
 vtest test_a 0 pwl(0 0 {ttest} 0 {ttest + 1n} {vdd})
@@ -76,8 +79,10 @@ let through = v(sp) - v(vinp)
 * Averaged over 0.5 us, because each reversal also sends the DAC current through the sources.
 meas tran tg_v avg across from=$&tquiet to=$&tprobe
 meas tran tg_i avg through from=$&tquiet to=$&tprobe
-let tg_ohm = 1k * tg_v / tg_i
-echo "tg_ohm = $&tg_ohm"
+if rif < 1e6
+  let tg_ohm = rif * tg_v / tg_i
+  echo "tg_ohm = $&tg_ohm"
+end
 meas tran pass_level find v(pass) at=$&tprobe
 let pass_flag = pass_level / vdd
 echo "pass = $&pass_flag"

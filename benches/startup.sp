@@ -46,15 +46,17 @@ rrcmfb rib_cmfb 0 100k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* DAC share at the bias outputs, read there because the commutator's devices are renumbered once drawn
 op
-let full = @m.xrcommutator.xm_ref_casc.msky130_fd_pr__nfet_01v8[id]
+let full = @m.xrbias.xmodacp.msky130_fd_pr__pfet_01v8[id] + @m.xrbias.xmodacc.msky130_fd_pr__pfet_01v8[id]
 set full_current = "$&full"
-let full_ua = full * 1e6
+let full_ua = abs(full) * 1e6
 echo "full_ua = $&full_ua"
 
-save v(inc) v(dec) @m.xdut.xcommutator.xm_ref_casc.msky130_fd_pr__nfet_01v8[id]
+save v(inc) v(dec) @m.xdut.xbias.xmodacp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmodacc.msky130_fd_pr__pfet_01v8[id]
 run
-let ratio = @m.xdut.xcommutator.xm_ref_casc.msky130_fd_pr__nfet_01v8[id] / $full_current
+let dac = @m.xdut.xbias.xmodacp.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xbias.xmodacc.msky130_fd_pr__pfet_01v8[id]
+let ratio = dac / $full_current
 meas tran settled when ratio=0.95 cross=last
 meas tran high_side max ratio from=$&tready
 let settle = max(settled - tready, 0) * 1e6

@@ -61,7 +61,17 @@ Common-mode error at ff
    With the follower, the fold mirror's two sides see very different drain voltages at ff, which gave 8.7 mV of node common-mode error. The sink was made 2.5 percent smaller, which centres the error at 3.5 to 5.1 mV over the corners.
 
 Test-mode gates
-   The first gates (nfet 4 um, pfet 8 um) measured 450 Ohm at ff and were widened to 12 and 36 um (168 Ohm at ff). At ss, -20 C and 1.62 V both devices are near threshold at a 0.9 V input common mode, and the gate measures about 10 kOhm there. The specification's limit holds at ff only; a boosted gate drive is left for a later revision.
+   The first gates (nfet 4 um, pfet 8 um) measured 450 Ohm at ff and were widened to 12 and 36 um (168 Ohm at ff). At ss, -20 C and 1.62 V both devices are near threshold at a 0.9 V input common mode, and the gate measures about 10 kOhm there. The specification's limit holds at ff only; a boosted gate drive is left for a later revision. The testmode bench (test mode forced, no controller) reads 32.9 MHz with the pins driven through 1 kOhm and 52.3 MHz with them open at ss, a spread of 59 percent against 5, 40.16 against 40.18 MHz at tt, and 49.62 against 49.64 MHz at ff (testmode bench, schematic, about 55 to 65 s of CPU a corner for both runs). The open pins lose the reversal step, and the idle period moves by 2/S for every millivolt of step (about 0.22 ns/mV at ss). For a 5 percent spread at ss the closed gate must stay under about 1.5 kOhm with the present loop delay, and lower once the comparator is faster. Neither the bootstrapped gate nor the wider devices are built yet, so the test_pins row and the open-pin self-test rows stand unmet at ss.
+
+Wake-up after en
+   From the operating point with the supply up and en low, the node rests at the supply, because the DAC sources stay on while the tail has no current. After en the tail gets its current about 0.3 us before the amplifier, whose bias node carries about 2.4 pF of mirror gates on 2 uA. The loop then slews the node down from 1.8 V and undershoots to 0.53 V, and the input-referred error reaches 213 mV at tt (wakeup bench, en-low start, schematic). Four holds were tried in that start at tt and none was kept:
+
+   - Node to the reference mean, pg and drive to the supply, all released once the amplifier bias is up. The tail pulled the held node down to 0.07 V before the release, and drive then took about 0.4 us to come down (731 mV).
+   - The same with the DAC tail held off in the bias block until the amplifier bias is up. The node still fell to 0.22 V after the release, because drive falls only about 0.7 V/us through the lower branch of the slew boost (545 mV).
+   - Drive held low instead, and the node short kept for about 0.3 us after the release. At tt the error stayed inside its steady-state size, but the node common mode sat at the supply for 0.5 us. At ss the short's gates hardly conduct at 0.9 V (as the test-mode gates), and the node was not back until 2.2 us after en.
+   - The same without the delayed short gave 541 mV at the release.
+
+   In every attempt the common-mode loop needs 0.4 to 0.7 us to recover from a wrong integrator voltage, which leaves no room in 2 us next to a bias start-up of up to 1 us at ss. The integrator must start near its working voltage (vdd less about 0.38 V at tt), for example from a scaled replica of the DAC source and the follower, fed from the amplifier bias and buffered to charge the 6 pF. That is not built. Note also that the first cut's steady-state error (92 to 93 mV at tt) already exceeds the 75 mV limit, so wake_us reads the end of the run (2.99 us at tt, en-low start) until the comparator meets its delay budget.
 
 Whole circuit
 -------------
@@ -77,3 +87,77 @@ Node sweep for the window
 
 Start-up run cut short
    One start-up run at ff failed its event count because the transient ended a few nanoseconds before the measured span. The deck's end time reached ngspice through a six-digit string. The transient now runs 10 ns past the span.
+
+Start-up probe
+   The start-up bench read the DAC current at the commutator's reference device, which the extracted netlist of a drawn commutator renumbers. It now reads the DAC share where it leaves the bias block (xmodacp and xmodacc into ib_dac), against the same two devices of the steadily supplied reference bias. At tt, with a 0.1 us ramp and en with the supply, the current settles within 5 percent 0.69 us after the supply reaches 1.62 V, with 44 events in the last 0.5 us (startup bench, schematic).
+
+Crossed corners
+---------------
+
+We ran the short benches once at four crossings that the specification's ranges allow and the sign-off corners do not reach (``make crossed``, which runs signoff/crossed/corners.toml outside CI). Slow transistors are taken hot at 1.62 V and fast transistors cold at 1.98 V, each with the passives of its own corner, and the passives are crossed against the transistors at 27 C and 1.8 V. The comparator bench is left out while the comparator is being redesigned, and the wakeup and testmode benches were not run at these crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss, 85 C, 1.62 V
+     - ff, -20 C, 1.98 V
+     - ss, low res and cap, 27 C, 1.8 V
+     - ff, high res and cap, 27 C, 1.8 V
+     - limit
+   * - common-mode loop phase margin (cmfb)
+     - 67.9 deg
+     - 65.9 deg
+     - 67.2 deg
+     - 67.6 deg
+     - at least 45 deg
+   * - common-mode loop unity gain (cmfb)
+     - 2.28 MHz
+     - 4.04 MHz
+     - 3.83 MHz
+     - 2.38 MHz
+     -
+   * - node common mode (cmfb)
+     - 0.899 V
+     - 0.902 V
+     - 0.899 V
+     - 0.902 V
+     -
+   * - DAC slope, smaller of up and down (slope)
+     - 9.82 mV/ns
+     - 14.9 mV/ns
+     - 17.0 mV/ns
+     - 8.61 mV/ns
+     - at least 7.5 mV/ns
+   * - coupling gain g (slope)
+     - 0.780
+     - 0.733
+     - 0.729
+     - 0.781
+     -
+   * - reversal step (slope)
+     - 8.66 mV
+     - 9.70 mV
+     - 11.0 mV
+     - 7.60 mV
+     -
+   * - DAC current settled within 5 percent, 0.1 us ramp, en with the supply (startup)
+     - 0.71 us
+     - 0.62 us
+     - 0.59 us
+     - 0.79 us
+     - at most 2 us
+   * - full DAC current of the reference bias (startup)
+     - 5.42 uA
+     - 6.30 uA
+     - 7.19 uA
+     - 4.73 uA
+     -
+   * - events in the last 0.5 us of that start (startup)
+     - 35
+     - 50
+     - 51
+     - 36
+     - at least 1
+
+All figures are from the schematic. Every block works at these crossings and every row listed holds. Note that slow transistors with low resistors give the largest DAC slope met so far (17.0 mV/ns, against 15.9 at the fast sign-off corner), because the bias current follows the resistor. The self-test oscillation at that crossing is the one to watch against 100 MHz once the comparator is faster.

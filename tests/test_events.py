@@ -232,3 +232,103 @@ def test_table_without_a_column_fails():
 def test_truncated_row_fails():
     with pytest.raises(events.MeasureError, match="fields"):
         events.read_table(os.path.join(CASES, "short_row_selftest.txt"), ["inc"])
+
+
+# WAKE-UP
+
+def wakeup_columns(time, supply_at=0.9e-6, enable_at=1.5e-6, excursions=(), gain=0.75, event_step=10e-9,
+                   silent=(), stop=None):
+    """A start whose supply reaches 1.62 V at supply_at and whose en rises at enable_at.
+
+    The error idles at 20 mV with events every event_step, except for the excursions given as
+    (start, end, peak) at the node and the silent spans given as (start, end).
+    """
+    supply = np.clip(1.8 * time / (supply_at * 1.8 / 1.62), 0, 1.8)
+    enable = np.where(time >= enable_at, 1.8, 0.0)
+    error = 0.02 * np.sin(2 * np.pi * time / (2 * event_step))
+    for start, end, peak in excursions:
+        inside = (time >= start) & (time <= end)
+        error[inside] = peak * np.sin(np.pi * (time[inside] - start) / (end - start))
+    edges = np.arange(0, time[-1], event_step)
+    for start, end in silent:
+        edges = edges[(edges < start) | (edges > end)]
+    return {"time": time, "vdd": supply, "en": enable, "error": error,
+            "inc": pulses(time, edges[::2], width=1e-9), "dec": pulses(time, edges[1::2], width=1e-9),
+            "gain": np.full_like(time, gain), "limit": np.full_like(time, 75e-3),
+            "stop": np.full_like(time, stop if stop is not None else time[-1]), "logic": np.full_like(time, 1.8)}
+
+
+def run_wakeup(tmp_path, capsys, columns):
+    write_table(tmp_path / "wakeup.txt", columns)
+    assert events.main(["wakeup", str(tmp_path / "wakeup.txt")]) == 0
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def test_wakeup_counts_from_the_later_of_supply_and_enable(tmp_path, capsys):
+    time = np.arange(0, 5e-6, 0.5e-9)
+    excursion = [(1.6e-6, 2.3e-6, 0.3)]
+    figures = run_wakeup(tmp_path, capsys, wakeup_columns(time, 0.9e-6, 1.5e-6, excursion))
+    end = 1.6e-6 + 0.7e-6 * (1 - np.arcsin(0.075 * 0.75 / 0.3) / np.pi)
+    assert figures["wake_us"] == pytest.approx(1e6 * (end - 1.5e-6), abs=2e-3)
+    figures = run_wakeup(tmp_path, capsys, wakeup_columns(time, 1.5e-6, 0.9e-6, excursion))
+    assert figures["wake_us"] == pytest.approx(1e6 * (end - 1.5e-6), abs=2e-3)
+    figures = run_wakeup(tmp_path, capsys, wakeup_columns(time, 0.9e-6, 1.2e-6, excursion))
+    assert figures["wake_us"] == pytest.approx(1e6 * (end - 1.2e-6), abs=2e-3)
+
+
+def test_wakeup_takes_the_last_excursion_in_both_orders(tmp_path, capsys):
+    time = np.arange(0, 5e-6, 0.5e-9)
+    for first, second in ((0.4, -0.1), (-0.1, 0.4)):
+        excursions = [(1.6e-6, 1.9e-6, first), (2.2e-6, 2.5e-6, second)]
+        figures = run_wakeup(tmp_path, capsys, wakeup_columns(time, excursions=excursions))
+        end = 2.2e-6 + 0.3e-6 * (1 - np.arcsin(0.075 * 0.75 / abs(second)) / np.pi)
+        assert figures["wake_us"] == pytest.approx(1e6 * (end - 1.5e-6), abs=2e-3)
+
+
+def test_wakeup_refers_the_limit_through_the_gain(tmp_path, capsys):
+    time = np.arange(0, 5e-6, 0.5e-9)
+    excursion = [(2.0e-6, 2.4e-6, 0.06)]
+    figures = run_wakeup(tmp_path, capsys, wakeup_columns(time, excursions=excursion, gain=0.7))
+    end = 2.0e-6 + 0.4e-6 * (1 - np.arcsin(0.075 * 0.7 / 0.06) / np.pi)
+    assert figures["wake_us"] == pytest.approx(1e6 * (end - 1.5e-6), abs=2e-3)
+    figures = run_wakeup(tmp_path, capsys, wakeup_columns(time, excursions=excursion, gain=0.9))
+    assert figures["wake_us"] < 0.1
+    assert figures["late_error_mv"] == pytest.approx(20 / 0.9, rel=1e-2)
+
+
+def test_wakeup_counts_a_silent_node_as_not_tracking(tmp_path, capsys):
+    time = np.arange(0, 5e-6, 0.5e-9)
+    figures = run_wakeup(tmp_path, capsys, wakeup_columns(time, silent=[(1.0e-6, 2.6e-6)]))
+    assert figures["wake_us"] == pytest.approx(2.6 - 1.5, abs=0.02)
+
+
+def test_wakeup_without_events_fails(tmp_path):
+    time = np.arange(0, 5e-6, 0.5e-9)
+    columns = wakeup_columns(time)
+    columns["inc"][:] = 0
+    columns["dec"][:] = 0
+    write_table(tmp_path / "wakeup.txt", columns)
+    assert events.main(["wakeup", str(tmp_path / "wakeup.txt")]) == 1
+
+
+def test_wakeup_with_a_low_supply_fails(tmp_path):
+    time = np.arange(0, 5e-6, 0.5e-9)
+    columns = wakeup_columns(time)
+    columns["vdd"] = np.minimum(columns["vdd"], 1.5)
+    write_table(tmp_path / "wakeup.txt", columns)
+    assert events.main(["wakeup", str(tmp_path / "wakeup.txt")]) == 1
+
+
+def test_wakeup_that_stops_early_fails(tmp_path):
+    time = np.arange(0, 5e-6, 0.5e-9)
+    write_table(tmp_path / "wakeup.txt", wakeup_columns(time, stop=5.5e-6))
+    assert events.main(["wakeup", str(tmp_path / "wakeup.txt")]) == 1
+
+
+def test_garbled_wakeup_table_fails():
+    assert events.main(["wakeup", os.path.join(CASES, "garbled_wakeup.txt")]) == 1
+
+
+def test_wakeup_table_without_enable_fails():
+    assert events.main(["wakeup", os.path.join(CASES, "no_enable_wakeup.txt")]) == 1
