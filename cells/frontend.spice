@@ -7,8 +7,37 @@ xccn errn vinn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 ; 0.5 pF, bottom plate
 * TEST-MODE SHORT
 xmshinvp shortb short vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; logic inverter
 xmshinvn shortb short vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; logic inverter
-xmshn vinp short vinn vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; below 200 Ohm at ff with xmshp
-xmshp vinp shortb vinn vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58 ; carries the upper common mode
+xmshn vinp boost vinn vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; under 200 Ohm at ss with one supply of gate drive
+
+* BOOTSTRAP CAPACITOR
+xcshboot captop capbottom sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; 0.29 pF keeps boost within 6 percent of vdd above vinp
+cshbottom capbottom vss 10f $ wire load estimate
+
+* PRECHARGE
+xmshtop captop boost vdd captop sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; long channel against leakage while boosted
+xmshbottom capbottom shortb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; slower than xmshsteer, so boost follows captop down at release
+
+* GATE BOOST
+* The kick is slow on purpose. The guard path first lifts boost from vdd, so the switch gate takes
+* less charge from captop while the bottom plate still floats, and the plate dips less below vss.
+xmshsteer boost steer captop captop sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.25 um cuts its leakage at ff from 0.1 uA to pA
+xmshinput capbottom boost vinp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; carries only the bottom plate charge
+xmshtrack steer boost capbottom vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; holds steer on the bottom plate while boosted
+xmshkick steer short capbottom vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; slow kick
+xmshrelease steer short vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, so steer follows the bottom plate down at release
+
+* GATE RELEASE
+* boost is released to the bottom plate rather than to vss. Released to vss, the cascode held up to
+* 2.3 V while boost came down from vinp plus vdd.
+xmshguard boost vdd guard vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode, also lifts boost ahead of the kick
+xmshgateoff guard shortb capbottom vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; carries only the charge of boost
+xmshguardup guard shortb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; holds guard at vdd while boosted, 0.25 um against leakage
+
+* OPERATING POINT
+* A deck that holds short high from its operating point never precharges the capacitor. These nodes
+* are held at their precharge values for the operating point only, which is the state the controller
+* always leaves before short rises. With short low they are the values the circuit settles to anyway.
+.ic v(boost)=0 v(capbottom)=0 v(steer)={vdd}
 
 * COMMON-MODE SENSE AND REFERENCE
 xrsensep errp sense vss sky130_fd_pr__res_high_po w=0.35 l=560 ; 0.56 MOhm keeps the differential leak below 1 percent

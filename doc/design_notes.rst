@@ -219,7 +219,101 @@ Common-mode error at ff
    With the follower, the fold mirror's two sides see very different drain voltages at ff, which gave 8.7 mV of node common-mode error. The sink was made 2.5 percent smaller, which centres the error at 3.5 to 5.1 mV over the corners.
 
 Test-mode gates
-   The first gates (nfet 4 um, pfet 8 um) measured 450 Ohm at ff and were widened to 12 and 36 um (168 Ohm at ff). At ss, -20 C and 1.62 V both devices are near threshold at a 0.9 V input common mode, and the gate measures about 10 kOhm there. The specification's limit holds at ff only; a boosted gate drive is left for a later revision. The testmode bench (test mode forced, no controller) reads 32.9 MHz with the pins driven through 1 kOhm and 52.3 MHz with them open at ss, a spread of 59 percent against 5, 40.16 against 40.18 MHz at tt, and 49.62 against 49.64 MHz at ff (testmode bench, schematic, about 55 to 65 s of CPU a corner for both runs). The open pins lose the reversal step, and the idle period moves by 2/S for every millivolt of step (about 0.22 ns/mV at ss). For a 5 percent spread at ss the closed gate must stay under about 1.5 kOhm with the present loop delay, and lower once the comparator is faster. Neither the bootstrapped gate nor the wider devices are built yet, so the test_pins row and the open-pin self-test rows stand unmet at ss.
+   The first gates (nfet 4 um, pfet 8 um) measured 450 Ohm at ff and were widened to 12 and 36 um (168 Ohm at ff). At ss, -20 C and 1.62 V both devices were near threshold at a 0.9 V common mode and measured about 21 kOhm together. With the pins open the self-oscillation then ran at 52.8 MHz against 33.2 MHz with the pins driven through 1 kOhm, a spread of 59 percent against 5 (testmode bench, ss, schematic), because open pins lose the reversal step.
+
+   The pair was replaced by one bootstrapped NMOS (w=6), and the PMOS was dropped. While short is low, a 0.29 pF MIM capacitor charges to vdd with its bottom plate and the switch gate (boost) at vss. While short is high, the bottom plate follows vinp and the top plate drives boost, so the switch gets about 0.95 vdd of gate drive at any common mode. boost is released to the bottom plate through a cascode whose source is held at vdd while boosted. No device then sees more than vdd from gate to source, gate to drain or drain to source in either state, and with short low the circuit draws only leakage (40 pA at ff). The pins now carry 7 um of switch junctions instead of 48 um.
+
+   We checked the short alone in a separate deck, with each pin driven at the common mode through 1 kOhm and loaded with 0.5 pF, and 0.1 ns edges on short (schematic).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - common mode
+        - ss
+        - tt
+        - ff
+      * - 0.5 V
+        - 154 Ohm (1.56 V)
+        - 141 Ohm (1.72 V)
+        - 156 Ohm (1.88 V)
+      * - 0.9 V
+        - 164 Ohm (1.55 V)
+        - 147 Ohm (1.71 V)
+        - 161 Ohm (1.87 V)
+      * - 1.3 V
+        - 174 Ohm (1.54 V)
+        - 152 Ohm (1.70 V)
+        - 164 Ohm (1.87 V)
+
+   The table gives the closed switch resistance, with boost less vinp in parentheses.
+
+   In the loop benches the test_pins row now holds at every corner (schematic):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - ss
+        - tt
+        - ff
+      * - pins driven, testmode
+        - 31.64 MHz
+        - 40.21 MHz
+        - 49.90 MHz
+      * - pins open, testmode
+        - 31.65 MHz
+        - 40.21 MHz
+        - 49.94 MHz
+      * - spread_pct, testmode
+        - 0.04
+        - 0.01
+        - 0.09
+      * - tg_ohm, selftest
+        - 163 Ohm
+        - 148 Ohm
+        - 161 Ohm
+      * - freq_mhz and count_error, pins driven, selftest
+        - 31.58, 0.53
+        - 40.42, 0.66
+        - 50.62, 0.02
+      * - freq_mhz and count_error, pins open, selftest
+        - 31.61, 1.57
+        - 40.41, 0.65
+        - 50.62, 0.01
+
+   The smaller junctions leave the coupling gain and the common-mode loop as they were (tt, schematic):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - old gates
+        - bootstrapped switch
+      * - gain, slope
+        - 0.75671
+        - 0.75666
+      * - slope_min_mv_ns, slope
+        - 11.860
+        - 11.861
+      * - delta_mv, slope
+        - 9.0248
+        - 9.0241
+      * - phase_margin_deg, cmfb
+        - 67.33
+        - 67.33
+      * - ugf_mhz, cmfb
+        - 2.998
+        - 2.998
+
+   These problems were met on the way:
+
+   - Released to vss through the cascode, boost was still near vinp plus vdd when the cascode source had already fallen, and the cascode held up to 2.3 V at ss and a 1.3 V common mode. Releasing boost to the bottom plate keeps it within the capacitor voltage.
+   - With a fast kick, the switch gate took its charge from the top plate while the bottom plate still floated. The plate dipped 0.2 V below vss and put 2.2 V across the kick device at ff. The kick is now slow and the guard path lifts boost from vdd first. What is left is about 0.1 V above vdd for about 0.2 ns after short rises.
+   - PMOS devices of 0.15 um with vdd across them leaked about 0.1 uA each at ff while short was low. Channels of 0.25 um bring this to pA.
+   - The testmode bench holds short high from its operating point, so the capacitor was never precharged, and the spread stayed at 51 percent at ss (33.37 against 50.31 MHz, testmode bench, schematic). The cell now holds boost, the bottom plate and steer at their precharge values for the operating point only. With short low these are the values the circuit settles to, so other decks see no change. A copy of the testmode deck that raises short 20 ns into the run instead, without the operating-point values, read 31.68 and 31.71 MHz at ss.
+
+Open pins when the gates close
+   With the pins open, each pin follows its side of the node through Cc, so the pins store the differential that the node swings through after the operating point. In a copy of the testmode deck with the pins open and short raised at 320 ns, when the controller raises it, vinp sat at 0.35 V and vinn at 1.66 V just before short rose (ss, schematic). Closing the switch dumps this into the node as a 1.17 V differential step, and the loop took about 150 ns to slew back, with no inc event in between. The selftest run shows the same gap, from 323 to 479 ns. The controller opens its window one tclk period after short rises, so count_error reads 1.57 against 1 (selftest bench, ss, rif=1g, schematic). Counting the same run's inc edges over a window one period later gives an error of 0.57. At tt and ff the open-pin count errors are 0.65 and 0.01. The old gates hid this at ss because they hardly conducted. The gates cannot remove the step, so the fix belongs in the controller's settling time, and the open-pin count row stays unmet at ss until then.
 
 Wake-up after en
    From the operating point with the supply up and en low, the node rests at the supply, because the DAC sources stay on while the tail has no current. After en the tail gets its current about 0.3 us before the amplifier, whose bias node carries about 2.4 pF of mirror gates on 2 uA. The loop then slews the node down from 1.8 V and undershoots to 0.53 V, and the input-referred error reaches 213 mV at tt (wakeup bench, en-low start, schematic). Four holds were tried in that start at tt and none was kept:
