@@ -12,8 +12,10 @@ ven en 0 {vdd}
 vthp vthp 0 {cm + vt / 2}
 vthn vthn 0 {cm - vt / 2}
 
-* TEST MODE HELD, NO CONTROLLER
-vshort short 0 {vdd}
+* TEST MODE, NO CONTROLLER
+* short rises after the operating point, as the controller raises it, so the bootstrap capacitor
+* starts precharged.
+vshort short 0 pwl(0 0 20n 0 21n {vdd})
 
 * IF HELD AT COMMON MODE
 * The second run leaves the pins open (1 GOhm).

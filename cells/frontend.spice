@@ -33,12 +33,6 @@ xmshguard boost vdd guard vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58
 xmshgateoff guard shortb capbottom vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; carries only the charge of boost
 xmshguardup guard shortb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; holds guard at vdd while boosted, 0.25 um against leakage
 
-* OPERATING POINT
-* A deck that holds short high from its operating point never precharges the capacitor. These nodes
-* are held at their precharge values for the operating point only, which is the state the controller
-* always leaves before short rises. With short low they are the values the circuit settles to anyway.
-.ic v(boost)=0 v(capbottom)=0 v(steer)={vdd}
-
 * COMMON-MODE SENSE AND REFERENCE
 xrsensep errp sense vss sky130_fd_pr__res_high_po w=0.35 l=560 ; 0.56 MOhm keeps the differential leak below 1 percent
 xrsensen errn sense vss sky130_fd_pr__res_high_po w=0.35 l=560 ; matches xrsensep

@@ -116,6 +116,50 @@ Revision for speed and offset
 
    The first cut therefore stays in place. The preamplifier alone reaches balance 2.2 mV (at its output) before the node reaches Vt at ss, so the series threshold strings at w=16 l=1 fall about 5 percent short of the signal device's transconductance. The rest of the threshold error comes from the second stage's mirror, whose output sits about 0.3 V above its diode at ss, and from the output inverter, which trips about 0.1 V away from the balance level of the NMOS stages.
 
+Second revision, switched bias and other gain chains
+   Four more attempts followed, none kept. The figures come from a reduced deck that is not committed: the bias block and two comparators, their inputs driven by ideal sources, with a step from -Vt to 33 mV beyond Vt and a 3.1 mV/ns ramp from -Vt, the static trip from a DC sweep, and offset from 12 samples of the kit's mismatch models with ngspice in HSPICE compatibility (the first cut gives 4.7 mV there, against 4.6 mV from the window bench). Delays are from the node crossing Vt to the output at half supply, schematic.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - attempt
+        - step, ss / tt
+        - ramp, ss / tt
+        - trip error, ss / tt / ff
+        - offset sigma, tt
+        - current a comparator, tt
+      * - 4, a chain of resistor-loaded NMOS pairs, a PMOS mirror stage and a replica PMOS output against a copy of half its tail
+        - 1.77 / 1.51 ns
+        - 2.54 / 2.19 ns
+        - 0.17 / -0.06 / -0.87 mV
+        - not run with per-device mismatch
+        - 100 uA
+      * - 5, attempt 2 above with its tails switched by the latch state, so that only the comparator that can fire next runs at full current, and a temperature-flat bias share
+        - 1.88 / 1.48 ns
+        - 2.12 / 1.61 ns
+        - -1.34 / -1.15 / -0.13 mV
+        - 3.3 mV
+        - 82 uA active, 37 uA waiting
+      * - 6, attempt 5 with the shunt-feedback stage replaced by a diode load and two resistor-loaded copies
+        - 2.24 / 1.85 ns
+        - 2.78 / 2.49 ns
+        - -1.54 / -0.80 / 0.82 mV
+        - not run
+        - 96 uA active, 45 uA waiting
+      * - 7, the first cut with its tails switched by the latch state
+        - no trip
+        - no trip
+        - not run
+        - not run
+        - 54 uA active, 31 uA waiting
+
+   - Attempt 4 was dropped on power. Its first version, a mirror stage into a plain inverter, tripped 9.6 mV late at ff, because the mirror stage's output cannot fall far enough below the inverter's threshold when its input common mode is high. The replica output fixed the trip but added two slow nodes.
+   - Attempt 5 was the most promising on speed and power, and it failed in the loop. Its shunt-feedback stage reverses for node errors beyond about 0.1 V: the mirror stage then sinks its whole tail through the 40 kOhm feedback resistor and drags the stage's output below the next stage's threshold. The closed loop starts from a latch set for the operating point, with the node split by more than 1 V, so the comparator that must fire says the opposite and the loop locks up (tracking bench at tt and loopdelay bench at ss, no events, schematic). Its offset also stays at 3.3 mV, because the preamplifier load carries the threshold array's current as well, which keeps its gain near 2.6 and lets the second stage and the load resistors (2 percent um in the kit's models) through.
+   - Attempt 6 fixed the reversal (the output stays tripped for node errors up to 1.4 V at every corner), but the two extra resistor-loaded stages cost about 25 uA each, so both comparators together would take the IP over 350 uW at tt.
+   - Attempt 7 saturated the 19 kOhm preamplifier loads at three times their current.
+
+   The first cut therefore stays, and the tracking, loop_delay and window rows stay pending. What the next revision needs is clear from these runs: a preamplifier load that carries the threshold array's current without dropping it (so that its gain can reach 5 without running the pairs out of headroom at ss), a gain chain with no feedback path that can reverse under overload, and the switched bias of attempt 5 to pay for the speed.
+
 Cascode bias in the ib path
    A diode-connected nfet stacked on the bias diode gave the cascode gate voltage without extra current, but it raised ib_inc to 1.51 V at ss and left the bias block's PMOS output with 0.11 V. The cascode gates were tied to the load's common node instead, which keeps both the pairs and the cascodes saturated at ss and ff.
 

@@ -12,9 +12,9 @@ module selftest (
     output logic [7:0] count
 );
 
-  localparam logic [4:0] WINDOW_OPEN  = 5'd1;   // after two periods of settling with the gates closed
-  localparam logic [4:0] WINDOW_CLOSE = 5'd17;  // 16 periods of counting
-  localparam logic [4:0] CAPTURE      = 5'd20;  // counter quiet for three periods
+  localparam logic [4:0] WINDOW_OPEN  = 5'd2;   // after two periods of settling with the gates closed
+  localparam logic [4:0] WINDOW_CLOSE = 5'd18;  // 16 periods of counting
+  localparam logic [4:0] CAPTURE      = 5'd21;  // counter quiet for three periods
 
   // RESET SYNCHRONISER
   logic [1:0] reset_sync;
