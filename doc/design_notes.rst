@@ -231,6 +231,102 @@ Wake-up after en
 
    In every attempt the common-mode loop needs 0.4 to 0.7 us to recover from a wrong integrator voltage, which leaves no room in 2 us next to a bias start-up of up to 1 us at ss. The integrator must start near its working voltage (vdd less about 0.38 V at tt), for example from a scaled replica of the DAC source and the follower, fed from the amplifier bias and buffered to charge the 6 pF. That is not built. Note also that the first cut's steady-state error (92 to 93 mV at tt) already exceeds the 75 mV limit, so wake_us reads the end of the run (2.99 us at tt, en-low start) until the comparator meets its delay budget.
 
+Feed-forward bias of the DAC sources
+   The holds above all failed for one reason. The half-current sources got their gate voltage only through the common-mode loop's integrator, while the tail got its current straight from the bias, so during every start the two disagreed by the whole DAC current until drive had reached its working voltage. pg is now set by a diode-connected replica of one half-current source (the same 16/2 and 32/0.5 stack), which carries half of a copy of the DAC reference current. The sources come up with the tail, and the amplifier only trims the mismatch.
+
+   - ib_cmfb is now a copy of the DAC share (xmodacp and xmodacc repeated), 5.7 uA at tt instead of 2 uA. At ss the CTAT part of the bias starts about 0.45 us after the PTAT part, and a copy of the PTAT part alone would have left the sources far from the tail for that time.
+   - The frontend takes ib_cmfb into two of the tail mirror's self-cascode stacks and feeds the replica through one, so the replica sees the tail mirror's own ratio.
+   - The fold mirror and the sink deliver their difference straight into pg. The correction is bounded by the amplifier's tail (2.1 uA against 2.9 uA in the replica), and the node is the loop's only integrator, so no state is left to recover after power-down. The follower, its pull-down, the zero resistor and the 6 pF capacitor were removed.
+   - The slew boost also feeds pg. Its up side has 2 output devices instead of 40, because the larger push turned the replica fully off and left pg near the supply for about 0.15 us after the node had come back, and the node undershot to 0.58 V (en-low start at tt, schematic).
+   - A first sizing of the boost's lower sink as one w=4.2 device carried more than the two copies of the reference side could supply, so the lower boost never conducted and at ss the node sat about 0.15 V low until the CTAT part of the bias arrived. Both boost sinks are now built from the tail's w=1 l=4 units.
+   - xmsink is drawn at l=4.2, about 4 percent under half the tail, which centers the node common mode. At exactly half it sat 4 to 10 mV high.
+
+   The comparator is still over its delay budget, so the steady-state error is 91 to 98 mV and wake_us reads the end of every run. The table therefore gives the time from the supply reaching 1.62 V or en rising, whichever is later, until the input-referred error stays within its steady-state size (its largest value in the last microsecond of the run, plus 2 mV) and until the node common mode stays within 30 mV of 0.9 V. The error figures come from the wakeup bench and the common-mode figures from the same deck with errp and errn saved and the slope bench's g in place of the gain probe, all on the schematic. After the start no two events of the same sign follow each other in any run.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - start
+        - corner
+        - error settled
+        - common mode settled
+        - peak error
+      * - supply up, en low for 0.5 us, first cut
+        - tt
+        - 1.11 us
+        - 1.77 us
+        - 185 mV
+      * - supply up, en low for 0.5 us
+        - tt
+        - 0.74 us
+        - 0.79 us
+        - 428 mV
+      * - 0.1 us ramp, en with the supply
+        - tt
+        - 0.72 us
+        - 0.84 us
+        - 746 mV
+      * - 0.1 us ramp, en 1 us later
+        - tt
+        - 0.71 us
+        - 0.85 us
+        - 499 mV
+      * - 10 us ramp, en with the supply
+        - tt
+        - settled before 1.62 V
+        - settled before 1.62 V
+        - 94 mV
+      * - 10 us ramp, en 1 us later
+        - tt
+        - 0.70 us
+        - 0.84 us
+        - 671 mV
+      * - supply up, en low for 0.5 us
+        - ss
+        - 1.10 us
+        - 1.10 us
+        - 431 mV
+      * - supply up, en low for 0.5 us
+        - ff
+        - 0.53 us
+        - 0.63 us
+        - 408 mV
+      * - 0.1 us ramp, en with the supply
+        - ss
+        - 1.26 us
+        - 1.32 us
+        - 657 mV
+
+   The peak comes while the bias starts, when the comparators and the loop are not yet running, and it is larger than in the first cut because the node no longer rests at the supply with both sides clamped. At ss the wake-up time follows the bias. The PTAT part of the DAC current arrives about 0.55 us after en, the CTAT part about 1.0 us after en, and the node is back about 0.1 us after that. The last row's figures come from the same deck as the common-mode figures.
+
+   For the four supply starts the bench's measurement stops with "column logic is not constant", because the deck builds its logic column from vdd, which names the saved supply waveform there rather than the parameter. Their figures were read from the bench's table with the logic level set to the nominal supply.
+
+   The common-mode loop keeps its margin (cmfb bench, schematic).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - tt
+        - ss
+        - ff
+      * - phase margin
+        - 71.1 deg
+        - 72.3 deg
+        - 69.7 deg
+      * - unity gain
+        - 2.37 MHz
+        - 1.99 MHz
+        - 2.87 MHz
+      * - node common mode
+        - 0.901 V
+        - 0.900 V
+        - 0.904 V
+
+   At tt the start-up bench gives 0.72 to 0.73 us and 43 to 44 events over its four starts, the slope bench 11.86 mV/ns with g = 0.757, and the tracking bench 94.2 mV, no event fault and 247.7 uW against 234 uW before (schematic). Most of the extra power is the larger ib_cmfb and the replica. The self-test bench at tt reads 40.8 MHz with a count error of 0.25 with the pins driven, and 40.8 MHz and 0.74 with them open.
+
+   At the crossed corners ss, 85 C, 1.62 V and ff, -20 C, 1.98 V the en-low start settles its common mode 0.81 and 0.68 us after en (the deck with the node saved, schematic). The cmfb bench gives 68.6 to 73.2 degrees at 1.7 to 3.3 MHz and a node common mode of 0.899 to 0.907 V over the four crossings. With en low the supply current stays at leakage (1.9 nA at tt and 0.35 uA at ff in the operating point, as in the first cut).
+
 Whole circuit
 -------------
 
