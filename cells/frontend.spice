@@ -25,7 +25,7 @@ xmbias biasmid ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 ad=0.58 as=0.58 pd
 xmhalfcasc pg ib halfmid vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one stack, half the DAC current
 xmhalf halfmid ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; triode half of the stack
 xmreplica replicamid pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; same stack as one half-current source
-xmreplicacasc pg pg replicamid vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; same stack as one half-current source
+xmreplicacasc pg pg replicamid vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; upper device of the stack
 
 * CMFB AMPLIFIER
 xmtail tail ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two units, about 2.1 uA
@@ -42,7 +42,7 @@ xmsink pg ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=4.2 ad=0.29 as=0.29 pd=2.58 p
 xmliftcopy lift dummy vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; two copies of xmdummy
 xmliftsink lift ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.85 units
 xmliftdiode lift lift vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; conducts only while the node is high
-xmliftout pg lift vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; with the amplifier just turns the replica off, so pg returns quickly
+xmliftout pg lift vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; at most about 1.8 uA, so pg stays near the replica's cutoff and returns quickly
 xmlowercopy lower dummy vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; two copies of xmdummy
 xmlowersink lower ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; three units
 xmlowerdiode lower lower vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; conducts only while the node is low
