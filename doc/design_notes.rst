@@ -323,7 +323,7 @@ Feed-forward bias of the DAC sources
         - 0.900 V
         - 0.904 V
 
-   The start-up bench gives 0.72 to 0.73 us and 43 to 44 events over its four starts at tt, and 1.24 us at worst and 33 events at ss, against 1.19 us and 30 events in the first cut, because the second copy of the DAC share loads pb and pc. At tt the slope bench gives 11.86 mV/ns with g = 0.757, and the tracking bench 94.2 mV, no event fault and 247.7 uW against 234 uW before (schematic). Most of the extra power is the larger ib_cmfb and the replica. The self-test bench at tt reads 40.8 MHz with a count error of 0.25 with the pins driven, and 40.8 MHz and 0.74 with them open.
+   The start-up bench gives 0.72 to 0.73 us and 43 to 44 events over its four starts at tt, and 1.24 us at worst and 33 events at ss, against 1.19 us and 30 events in the first cut. The second copy of the DAC share adds gate load on pb and pc, which is the likely cause of the slower start. At tt the slope bench gives 11.86 mV/ns with g = 0.757, and the tracking bench 94.2 mV, no event fault and 247.7 uW against 234 uW before (schematic). Most of the extra power is the larger ib_cmfb and the replica. The self-test bench at tt reads 40.8 MHz with a count error of 0.25 with the pins driven, and 40.8 MHz and 0.74 with them open.
 
    At the crossed corners ss, 85 C, 1.62 V and ff, -20 C, 1.98 V the en-low start settles its common mode 0.81 and 0.68 us after en (the deck with the node saved, schematic). The cmfb bench gives 68.6 to 73.2 degrees at 1.7 to 3.3 MHz and a node common mode of 0.899 to 0.907 V over the four crossings. With en low the supply current stays at leakage (1.9 nA at tt and 0.35 uA at ff in the operating point, as in the first cut).
 
