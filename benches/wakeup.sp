@@ -10,7 +10,7 @@ wakeup: full-scale 2 MHz sine from power-up or from en held low
 .param tready = {ten > 0 ? tsupply + ten : tsupply * 1.62 / vdd}
 .param tstop = {tready + 3u}
 .param tend = {tstop + tail}
-.csparam vdd = {vdd}
+.csparam supply = {vdd}
 .csparam tracking_limit = {error_limit}
 .csparam tstop = {tstop}
 
@@ -56,7 +56,7 @@ let error = v(xdut.errp) - v(xdut.errn)
 let gain = 0 * time + gain_value
 let limit = 0 * time + tracking_limit
 let stop = 0 * time + tstop
-let logic = 0 * time + vdd
+let logic = 0 * time + supply
 wrdata wakeup.txt v(vdd) v(en) error v(inc) v(dec) gain limit stop logic
 rusage all
 .endc
