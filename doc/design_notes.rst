@@ -117,7 +117,7 @@ Revision for speed and offset
    The first cut therefore stays in place. The preamplifier alone reaches balance 2.2 mV (at its output) before the node reaches Vt at ss, so the series threshold strings at w=16 l=1 fall about 5 percent short of the signal device's transconductance. The rest of the threshold error comes from the second stage's mirror, whose output sits about 0.3 V above its diode at ss, and from the output inverter, which trips about 0.1 V away from the balance level of the NMOS stages.
 
 Second revision, switched bias and other gain chains
-   Four more attempts followed, none kept. The figures come from a reduced deck that is not committed: the bias block and two comparators, their inputs driven by ideal sources, with a step from -Vt to 33 mV beyond Vt and a 3.1 mV/ns ramp from -Vt, the static trip from a DC sweep, and offset from 12 samples of the kit's mismatch models with ngspice in HSPICE compatibility (the first cut gives 4.7 mV there, against 4.6 mV from the window bench). Delays are from the node crossing Vt to the output at half supply, schematic.
+   Six more attempts followed, none kept. The figures come from a reduced deck that is not committed: the bias block and two comparators, their inputs driven by ideal sources, with a step from -Vt to 33 mV beyond Vt and a 3.1 mV/ns ramp from -Vt, the static trip from a DC sweep, and offset from 12 samples of the kit's mismatch models with ngspice in HSPICE compatibility (the first cut gives 4.7 mV there, against 4.6 mV from the window bench). Delays are from the node crossing Vt to the output at half supply, schematic.
 
    .. list-table::
       :header-rows: 1
@@ -158,7 +158,12 @@ Second revision, switched bias and other gain chains
    - Attempt 6 fixed the reversal (the output stays tripped for node errors up to 1.4 V at every corner), but the two extra resistor-loaded stages cost about 25 uA each, so both comparators together would take the IP over 350 uW at tt.
    - Attempt 7 saturated the 19 kOhm preamplifier loads at three times their current.
 
-   The first cut therefore stays, and the tracking, loop_delay and window rows stay pending. What the next revision needs is clear from these runs: a preamplifier load that carries the threshold array's current without dropping it (so that its gain can reach 5 without running the pairs out of headroom at ss), a gain chain with no feedback path that can reverse under overload, and the switched bias of attempt 5 to pay for the speed.
+   Two more attempts were run in the loop benches (schematic, drawn commutator extracted):
+
+   - Attempt 8, attempt 5 with the feedback resistor at twice the load and thinner gain devices (w=1 l=0.3, 95 kOhm loads), which keeps the output tripped for node errors up to 1.4 V at every corner. With its tails still switched by the latch state, the loop ran but stalled at each event at ss: the comparator that had just fired and dropped to its waiting current held its output high for about 15 ns, so when the other comparator fired both latch inputs were asserted, both steering switches conducted and the DAC stood still until the first output fell (loopdelay bench at ss, no reversal within 10 ns of a crossing). A waiting comparator must therefore either recover as fast as a running one or have its output gated by the latch state, and then it must not fire stale on being switched back.
+   - Attempt 9, attempt 8 with every tail on all the time and three units in each preamplifier tail. It is the first to meet the loop's own rows: 70.1 mV tracking error with no event fault in 265 events at tt (tracking bench), and a worst loop delay of 2.62 ns at ss (loopdelay bench, 2.59 ns idle, 0.59 ns comparator output to reversal). It draws 58.6 uA a comparator at tt and took the IP to 369 uW at tt against the 350 uW row, so it was not kept. In the reduced deck its trip sits -2.7, -0.4 and +2.4 mV from Vt at ss, tt and ff (-2.5, -0.2 and +2.7 mV with Vt at zero), because the shunt-feedback stage holds the mirror stage's output at its own balance level, which moves against the mirror's diode level from corner to corner. At ff that makes the 3.1 mV/ns delay 2.7 ns. With four bias units in place of five it drew 52 uA, and the ff delay rose to 3.2 ns.
+
+   The first cut therefore stays, and the tracking, loop_delay and window rows stay pending. What the next revision needs is clear from these runs: a preamplifier load that carries the threshold array's current without dropping it (so that its gain can reach 5 without running the pairs out of headroom at ss), a gain chain with no feedback path that can reverse under overload and no level that moves against another over the corners, and either about 10 uA less a comparator than attempt 9 or a switched bias whose waiting comparator recovers within a few nanoseconds.
 
 Cascode bias in the ib path
    A diode-connected nfet stacked on the bias diode gave the cascode gate voltage without extra current, but it raised ib_inc to 1.51 V at ss and left the bias block's PMOS output with 0.11 V. The cascode gates were tied to the load's common node instead, which keeps both the pairs and the cascodes saturated at ss and ff.
