@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it, with only the specification and the plan in hand. They worked concrete cases through it by hand and reported the faults they could show. A second reading added three more cases. Each finding below is in the project's own words, with the fix that the design carries and the run that covers it.
+The plan was read by reviewers who had no part in it, with only the specification and the plan in hand. They worked concrete cases through it by hand and reported the faults they could show. Each finding is in the project's own words, with the fix that the design carries and the run that covers it. Rows 1 to 7 are the first review of the plan, rows S1 to S3 a second reading of it, and rows 8 to 17 the review of the first cut.
 
 .. list-table::
    :header-rows: 1
@@ -47,18 +47,96 @@ The plan was read by reviewers who had no part in it, with only the specificatio
      - medium
      - The four starts are separate short runs, the self-test starts from the operating point with test rising at 0.1 us, and faults go on short benches.
      - doc/cpu_time.rst
-   * - 8
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
      - Loop delay was gated only for the idle loop, while a full-scale input approaches a threshold at less than half the idle slope and lengthens the comparator's delay.
      - high
      - delay_ns is the worst event over an idle span and one full cycle of a full-scale 2 MHz input; the comparator is also judged at a 3.1 mV/ns ramp.
      - loopdelay bench (delay_ns, slow_approach_ns); comparator bench slow_delay_ns
-   * - 9
+   * - S2
      - A start-up that brings up the core but leaves the CTAT share dead would pass a settling test measured against its own final value.
      - high
      - The CTAT branch is driven from the started core. Settling is measured on the DAC current against the operating point of a second, steadily supplied bias block in the same deck.
      - startup bench settle_us
-   * - 10
+   * - S3
      - A tester that raises test together with en, or ties test high at power-up, gets a count from a loop that has not started, or a controller that never saw a reset.
      - medium
      - test must stay low until 2 us after both the supply and en are up. The 24 periods count from its last rise.
      - README port table; not simulated
+
+Review of the first cut
+-----------------------
+
+The first cut was read as a netlist and run: the sign-off run of its CI, the tracking waveform at tt, and further decks on the landed cells. The revised budgets are in the plan's section on the first cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 8
+     - The comparator takes 3.5 to 4.9 ns against 1.9 ns, and 3.3 ns at tt even for a 33 mV overdrive step, so most of it is propagation after the preamplifier, whose second stage carries both gain-stage gates on about 5 uA a side. The node swings 35 to 70 mV beyond each threshold and tracking misses by 20 to 24 mV.
+     - high
+     - Not fixed. Nine redesign attempts after the first cut are recorded in doc/design_notes.rst (Comparator), most of them with another gain chain than the first cut. The one that met the loop's tracking and delay rows (70.1 mV at tt, 2.62 ns at ss) took the IP to 369 uW against 350 uW, so the first cut stays and the rows stay pending.
+     - comparator bench (three ramps and a step, every corner); tracking and loop_delay rows, pending
+   * - 9
+     - Offset sigma is 4.6 mV at the node: the 4 um2 signal pair alone gives about 2.5 mV, and the second stage is divided by a preamplifier gain of about 3.
+     - high
+     - Not fixed. The attempts reached 3.1 to 3.3 mV, because the preamplifier load carries the threshold array's current too and keeps its gain near 2.6.
+     - window row, 30 samples at every corner, pending
+   * - 10
+     - With en low for 0.5 us the node drifts to 1.7 V, the common-mode loop undershoots to 0.55 V after en and the error reaches 0.42 V at tt and 0.65 V at ss, more than 1 us after en.
+     - high
+     - The DAC sources take their gate from a diode-connected replica fed by a copy of the DAC reference, and the common-mode amplifier only trims pg, so there is no integrator to recover. Read from the waveforms, the node is back within 1.3 us of the supply or en at every start and corner.
+     - wakeup bench, rows wakeup and wakeup_enable; pending only because the first-cut comparator's steady-state error exceeds 75 mV, so wake_us reads the end of the run
+   * - 11
+     - At ss the input gates measure 21 kOhm, so test mode does not short the pins; with the pins open the oscillation moves from 32.8 to 55.4 MHz and the count error is 1.57.
+     - high
+     - A bootstrapped NMOS short with a precharged MIM capacitor (about 160 Ohm at every corner), and the controller's window now opens two periods after the short closes, so the recovery from the step that open pins put on the node falls before it.
+     - testmode bench (test_pins row, spread of the two frequencies); selftest rows with the pins driven and open (at rif)
+   * - 12
+     - make sim fails on a fresh clone: the sign-off simulation exits non-zero on the missed tracking row, and the plot needs matplotlib, which only .ci/run installed.
+     - medium
+     - make sets up build/venv from requirements.txt itself, and the main job runs on to its plot whether or not a row is met; make check keeps the verdict.
+     - make sim on a fresh clone with an empty HOME
+   * - 13
+     - The loop delay chain has no figure for the part after the comparator.
+     - medium
+     - The loopdelay bench prints switch_ns, the comparator output to the current reversal (stretch row at 0.5 ns), and the drawn commutator has its own configuration with the latch row at 0.6 ns at ss.
+     - loopdelay bench switch_ns; signoff/commutator.toml, latch row
+   * - 14
+     - Two ramp delays cannot separate a fixed propagation part from a ramp-following one.
+     - medium
+     - The comparator bench measures ramps of 3.1, 6.9 and 14 mV/ns at the node and a 33 mV overdrive step.
+     - comparator bench delay_ns, slow_delay_ns, fast_delay_ns, step_delay_ns
+   * - 15
+     - A 2.0 mV offset budget leaves the window's upper edge at 64.5 mV at ff, so about a third of seed sets would print over 65 mV.
+     - high
+     - The offset budget is 1.6 mV. It is not met yet (row 9).
+     - window row, pending
+   * - 16
+     - A full-scale input in the start-up bench would let the alive row pass with a dead DAC.
+     - medium
+     - The start-up bench keeps its input at common mode, and wake-up with a full-scale input is a bench of its own. The start-up current is now read at the bias block's DAC outputs, which stay a schematic when the commutator is drawn.
+     - startup bench (alive and startup rows); wakeup bench
+   * - 17
+     - The gain probe's meas lines, the latch .ic line and the end-time margin are copied into three decks each, and the tracking deck simulates a second copy of the node for its whole run to read g.
+     - low
+     - The probe's measurement is one control script (benches/gain_probe.ngs), the latch line one include (benches/latch_start.inc), and the closed-loop decks take their run-past margin from benches/thresholds.inc and their end time from a netlist .tran, which ngspice reads at full precision. The second copy of the node is still simulated for the whole run.
+     - tracking, window, slope, loopdelay, selftest, testmode and wakeup decks; CPU table in doc/cpu_time.rst
