@@ -38,7 +38,7 @@ check: all layout test
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # Crossed corners, outside CI
-crossed: all $(VENV)/installed
+crossed: all layout $(VENV)/installed
 	signoff run signoff/crossed/corners.toml
 
 clean:
