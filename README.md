@@ -2,49 +2,53 @@
 
 bustle-delta is a clockless delta-modulator ADC on SKY130 for the intermediate frequency of a wake-up receiver. It converts a 0.2 to 2 MHz IF of 800 mV peak-to-peak differential into timed inc and dec events. Nothing is sampled in time, so the receiver needs no anti-aliasing filter.
 
-The IF is coupled through two 0.5 pF MIM capacitors onto a floating differential error node, where a one-bit current DAC also integrates. Two continuous-time comparators watch the node. Each threshold crossing flips an SR latch, which reverses the DAC current (flipped commutation) and emits one inc or dec pulse. The node therefore carries the saw-tooth error between the input and the integrated feedback, and the events alternate by construction. A self-test controller closes transmission gates across the input, lets the loop oscillate and counts its events over 16 tester-clock periods.
+The IF is coupled through two 0.5 pF MIM capacitors onto a floating differential error node, where a one-bit current DAC also integrates. Two continuous-time comparators watch the node. Each threshold crossing flips an SR latch, which reverses the DAC current (flipped commutation) and emits one inc or dec pulse. The node therefore carries the saw-tooth error between the input and the integrated feedback, and the events alternate by construction. A self-test controller closes a bootstrapped switch across the input, lets the loop oscillate and counts its events over 16 tester-clock periods.
 
 ```
             Cc 0.5 pF (MIM)               +--------------------+
  vinp --+------||------+---- errp ---+--->| comparator (inc)   |--set--+
         |              |             |    +--------------------+       |
-     [TG short]     [CMFB]           |    +--------------------+       v
+  [input short]     [CMFB]           |    +--------------------+       v
         |              |             +--->| comparator (dec)   |--rst--> commutator: SR latch, drivers,
  vinn --+------||------+---- errn ---+--->|  inputs swapped    |         NMOS steering pair, cascoded tail,
-            Cc 0.5 pF                     +--------------------+         PMOS sources of I/2 set by the CMFB
+            Cc 0.5 pF                     +--------------------+         PMOS sources of I/2 from a replica, trimmed by the CMFB
  vthp, vthn: thresholds of both comparators and the CMFB reference           |           |
                                                               errp/errn <----+           +-> q -> pulsegen -> inc, dec
- bias: beta multiplier with res_high_po, CTAT share for the DAC, start-up, en --> every block
+ bias: beta multiplier with res_high_po, CTAT share for the DAC and CMFB, start-up, en --> every block
  selftest (SystemVerilog): test, tclk, inc, lim_lo, lim_hi --> short, count[7:0], pass
 ```
 
 ## Results
 
-Figures of the first cut, from the schematic with estimated wire loads. Each figure comes from the bench named, run at the corner of its column by `signoff run` in one `.ci/run` on a fresh clone: tt is 1.8 V and 27 C, ss is 1.62 V and -20 C with high resistor and capacitor corners, ff is 1.98 V and 85 C with low ones. Every CI run writes its own table to build/signoff/bustle_delta/spec/table.md.
+Figures of the converter with the drawn commutator extracted (capacitance only) and every other block on the schematic with estimated wire loads. Each figure comes from the bench named, run at the corner of its column by `signoff run` in one `.ci/run` on a fresh clone: tt is 1.8 V and 27 C, ss is 1.62 V and -20 C with high resistor and capacitor corners, ff is 1.98 V and 85 C with low ones. Every CI run writes its own table to build/signoff/bustle_delta/spec/table.md.
 
 | figure | tt | ss | ff | limit | bench |
 |---|---|---|---|---|---|
-| event faults, full-scale 2 MHz sine, five cycles | 0 of 193 events | 0 of 140 | 0 of 251 | 0 | tracking |
-| error node, input-referred, five cycles | 94.5 mV | 98.8 mV | 97.2 mV | at most 75 mV | tracking |
-| power, full-scale 2 MHz sine | 234 uW | 161 uW | 350 uW | at most 350 uW at tt | tracking |
-| reversal step at the IF pins, 1 kOhm sources | 9.0 mV | 8.1 mV | 10.3 mV | | tracking |
-| coupling gain g | 0.757 | 0.779 | 0.734 | | slope |
+| event faults, full-scale 2 MHz sine, five cycles | 0 of 190 events | 0 of 136 | 0 of 249 | 0 | tracking |
+| error node, input-referred, five cycles | 95.4 mV | 102.9 mV | 97.3 mV | at most 75 mV | tracking |
+| power, full-scale 2 MHz sine | 256 uW | | | at most 350 uW at tt | tracking |
+| reversal step at the IF pins, 1 kOhm sources | 8.9 mV | 8.0 mV | 10.2 mV | | tracking |
+| coupling gain g | 0.750 | 0.776 | 0.726 | | slope |
 | DAC slope, input-referred, smaller of up and down | 11.9 mV/ns | 9.19 mV/ns | 15.9 mV/ns | at least 7.5 mV/ns | slope |
-| static window, mean (and mean plus and minus 3 sigma) of 30 samples | 51.4 (24.2 to 78.7) mV | 51.4 (24.2 to 78.7) mV | 51.1 (23.5 to 78.6) mV | 35 to 65 mV at 3 sigma | window |
-| loop delay, worst of idle and full-scale events | 4.71 ns | 6.16 ns | 3.69 ns | at most 3 ns, extracted | loopdelay |
-| loop delay, idle loop only | 4.31 ns | 5.39 ns | 3.54 ns | | loopdelay |
-| comparator delay, 6.9 mV/ns node ramp | 4.13 ns | 4.92 ns | 3.55 ns | 1.9 ns budget | comparator |
-| comparator delay, 3.1 mV/ns node ramp | 4.84 ns | 5.87 ns | 4.05 ns | 2.2 ns budget | comparator |
-| comparator systematic threshold error | -0.45 mV | 0.17 mV | -1.05 mV | 0.5 mV budget | comparator |
-| common-mode loop phase margin | 67.3 deg | 66.4 deg | 68.3 deg | at least 45 deg | cmfb |
-| common-mode loop unity gain | 3.0 MHz | 2.5 MHz | 3.6 MHz | | cmfb |
-| self-oscillation frequency, test mode | 40.4 MHz | 32.8 MHz | 50.1 MHz | 25 to 100 MHz | selftest |
-| self-test count and its error against 1.6 us times the frequency | 64, 0.62 | 52, 0.55 | 80, 0.09 | within 1 | selftest |
-| test-mode gate resistance at 0.9 V common mode | 518 Ohm | 20.9 kOhm | 141 Ohm | at most 200 Ohm at ff | selftest |
-| bias start-up, DAC current within 5 percent, worst of the four starts | 0.72 us | 1.19 us | 0.49 us | at most 2 us | startup |
-| events in the last 0.5 us of a start, fewest of the four starts | 43 | 30 | 54 | at least 1 | startup |
+| static window, mean plus and minus 3 sigma of 30 samples | 27.2 to 69.4 mV | 26.7 to 69.4 mV | 26.9 to 69.3 mV | 35 to 65 mV at 3 sigma | window |
+| loop delay, worst of idle and full-scale events | 4.74 ns | 6.30 ns | 3.76 ns | at most 3 ns, extracted | loopdelay |
+| loop delay, idle loop only | 4.37 ns | 5.57 ns | 3.59 ns | | loopdelay |
+| comparator output to DAC reversal, worst event | 0.35 ns | 0.52 ns | 0.27 ns | 0.5 ns budget | loopdelay |
+| comparator delay, 3.1 / 6.9 / 14 mV/ns node ramp | 4.84 / 4.23 / 3.67 ns | 5.86 / 5.19 / 4.47 ns | 4.05 / 3.60 / 3.17 ns | 1.8 / 1.4 ns budget at ss | comparator |
+| comparator delay, 33 mV overdrive step | 3.07 ns | 3.82 ns | 2.61 ns | | comparator |
+| comparator systematic threshold error | -0.44 mV | 0.18 mV | -1.04 mV | 0.5 mV budget | comparator |
+| common-mode loop phase margin | 70.0 deg | 71.2 deg | 68.6 deg | at least 45 deg | cmfb |
+| common-mode loop unity gain | 2.4 MHz | 2.0 MHz | 2.9 MHz | | cmfb |
+| self-oscillation frequency, test mode, pins driven / open | 39.5 / 39.5 MHz | 30.6 / 30.6 MHz | 49.7 / 49.6 MHz | 25 to 100 MHz | selftest |
+| self-test count error against 1.6 us times the frequency, pins driven / open | 0.72 / 0.73 | 0.07 / 0.04 | 0.47 / 0.41 | within 1 | selftest |
+| spread of the test-mode frequency, pins open against driven | 0.001 % | 0.11 % | 0.006 % | at most 5 % | testmode |
+| input short resistance at 0.9 V common mode | 146 Ohm | 166 Ohm | 160 Ohm | at most 200 Ohm | selftest |
+| bias start-up, DAC current within 5 percent, worst of the four starts | 0.73 us | 1.24 us | 0.46 us | at most 2 us | startup |
+| events in the last 0.5 us of a start, fewest of the four starts | 41 | 32 | 52 | at least 1 | startup |
+| wake-up, full-scale input, latest of the five starts | 3.00 us | 3.00 us | 3.00 us | at most 2 us | wakeup |
+| commutator latch to current crossover, worst direction, extracted | 0.35 ns | 0.51 ns | 0.27 ns | at most 0.6 ns | commutator (signoff/commutator.toml) |
 
-The rows that are not met yet, and the parts of the specification that are not built yet, are listed with their reasons in signoff/pending, which CI prints.
+Power at tt is over the 250 uW stretch row (the first cut drew 234 uW); the feed-forward bias of the DAC sources alone added about 14 uW (doc/design_notes.rst, Frontend). The wake-up figure reads the end of each run, because the first-cut comparator's steady-state error (95 to 103 mV) already exceeds the 75 mV limit that wake-up is measured against. Read from the waveforms, the node is back within 1.3 us of the supply or en at every start (doc/design_notes.rst, Frontend). The comparator is the block that the tracking, loop delay, window and wake-up rows wait on, and the redesign attempts so far are recorded in doc/design_notes.rst (Comparator). The rows that are not met yet, and the parts of the specification that are not built yet, are listed with their reasons in signoff/pending, which CI prints.
 
 ![error node and events at tt](doc/tracking_tt.png)
 
@@ -58,7 +62,7 @@ The analog core is the subcircuit `bustle_delta` in cells/bustle_delta.spice. Th
 |---|---|---|---|
 | vdd, vss | core | supply | 1.62 to 1.98 V |
 | vinp, vinn | core | in | IF, 800 mV peak-to-peak differential full scale, from 1 kOhm per side, common mode 0.5 to 1.3 V |
-| vthp, vthn | core | in | threshold pair; Vt = vthp - vthn is 25 mV times g at tt (18.9 mV), and their mean (0.9 V) is the node common mode |
+| vthp, vthn | core | in | threshold pair; Vt = vthp - vthn is 25 mV times g at tt (18.76 mV with g = 0.750), and their mean (0.9 V) is the node common mode |
 | en | core | in | enable, active high; low powers everything down and holds inc and dec low |
 | short | core | in | closes the input transmission gates; driven by the controller's short_if |
 | inc, dec | core | out | event pulses, 1 to 4 ns wide, for a 50 fF load |
@@ -73,22 +77,25 @@ test must stay low until 2 us after both the supply and en are up, so that the b
 
 Two commands:
 
-- `make sim` runs the tracking bench at tt and writes build/tracking.png.
-- `make check` builds the controller for ngspice's d_cosim, runs the measurement tests (pytest) and runs `signoff run` on every configuration in signoff/.
+- `make sim` sets up build/venv from requirements.txt, draws the commutator, runs the tracking bench at tt and writes build/tracking.png. It runs on to the plot whether or not a row is met.
+- `make check` builds the controller for ngspice's d_cosim and the layouts, runs the measurement tests (pytest) and runs `signoff run` on every configuration in signoff/. It gives the verdict.
 
-CI runs `.ci/run`, which installs the Python packages of requirements.txt and the Debian package make, runs `make check` and prints signoff/pending.
+`make crossed` runs the short benches at four corners that the sign-off corners do not reach (slow transistors hot, fast transistors cold, and the passives crossed against the transistors), outside CI.
+
+CI runs `.ci/run`, which installs the Debian packages make and python3-venv, runs `make check` and prints signoff/pending.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command of this machine, together with ngspice 45 with d_cosim and Icarus Verilog, and the SKY130A PDK under $PDK_ROOT. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command of this machine, together with ngspice 45 with d_cosim, Icarus Verilog, Magic, and the SKY130A PDK under $PDK_ROOT. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the core that joins them |
+| layout/ | Magic scripts of the drawn blocks (the commutator), built into build/layout/ |
 | benches/ | ngspice decks, the gain probe, the event measurements (events.py) and the plot script |
 | rtl/ | the self-test controller |
-| signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | pytest tests of the measurements, with their inputs in tests/cases/ |
-| doc/ | design review, design notes, CPU times and the tracking plot |
+| signoff/ | the configurations (the converter and the drawn commutator), the locked limits, the pending list, and the crossed-corner configuration in signoff/crossed/ |
+| tests/ | pytest tests of the measurements with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | design review, design notes, CPU times, the tracking plot and the commutator's layout |
