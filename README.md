@@ -52,7 +52,7 @@ Power at tt is over the 250 uW stretch row (the first cut drew 234 uW); the feed
 
 ![error node and events at tt](doc/tracking_tt.png)
 
-The plot is made by `make sim` (benches/plot_tracking.py on the tracking bench at tt) and copied to doc/.
+The plot is drawn by benches/plot_tracking.py from the tracking run at tt of that CI run; `make sim` draws the same plot into build/tracking.png.
 
 ## Ports
 
