@@ -38,9 +38,9 @@ The table gives ngspice's total analysis time, in seconds, for each bench at eac
      - 248
    * - window, sum of the samples
      - 30
-     - 343
-     - 340
-     - 344
+     - 345
+     - 338
+     - 345
    * - testmode, pins driven then open
      - 1
      - 104
