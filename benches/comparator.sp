@@ -2,12 +2,13 @@ comparator bench: inc comparator on the real error node, dec comparator as a loa
 
 .include benches/thresholds.inc
 .param vcm={cm}
-.param gain=0.8 $ coupling gain of this input network, scales the source slopes
+.param gain=0.75 $ first estimate of this network's coupling gain, refined below
 .param slope_fast={6.9e6/gain} slope_slow={3.1e6/gain} slope_fastest={14e6/gain}
 .param t0=10n t1=40n t2=90n t3=140n top=0.08
 .param overdrive=33m edge=100p
 .param step={(vt+overdrive)/gain}
 .csparam vt = {vt}
+.csparam gain_estimate = {gain}
 .csparam overdrive = {overdrive}
 
 * SUPPLIES
@@ -90,6 +91,24 @@ end
 let applied = v(thp)[0] - v(thn)[0]
 let threshold = (etrip - applied)*1000
 echo "threshold_mv = $&threshold"
+
+* COUPLING GAIN OF THIS NETWORK
+* The node's capacitance moves with the corner, so a first transient measures the 6.9 mV/ns ramp with
+* the estimate above and the sources are rescaled, so that every ramp and the step land on target.
+let tg14 = -1
+let tg22 = -1
+tran 10p 60n
+let e = v(errp) - v(errn)
+meas tran tg14 when e=0.014 rise=1 from=35n
+meas tran tg22 when e=0.022 rise=1 from=35n
+if (tg14 < 0) | (tg22 < tg14)
+  echo "error: no node ramp for the gain estimate"
+  quit 1
+end
+let gain_measured = gain_estimate * 8e-3 / (tg22 - tg14) / 6.9e6
+echo "node gain estimate: $&gain_measured"
+alterparam gain = $&gain_measured
+reset
 
 * RAMPS AND STEP
 * Every measure starts at -1, because a measure that fails keeps its old value.

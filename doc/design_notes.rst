@@ -491,7 +491,7 @@ Start-up probe
 Crossed corners
 ---------------
 
-We ran the short benches once at four crossings that the specification's ranges allow and the sign-off corners do not reach (``make crossed``, which runs signoff/crossed/corners.toml outside CI). Slow transistors are taken hot at 1.62 V and fast transistors cold at 1.98 V, each with the passives of its own corner, and the passives are crossed against the transistors at 27 C and 1.8 V. The comparator bench is left out while the comparator is being redesigned, and the wakeup and testmode benches were not run at these crossings.
+We ran the short benches once at four crossings that the specification's ranges allow and the sign-off corners do not reach (``make crossed``, which runs signoff/crossed/corners.toml outside CI). Slow transistors are taken hot at 1.62 V and fast transistors cold at 1.98 V, each with the passives of its own corner, and the passives are crossed against the transistors at 27 C and 1.8 V. The figures below are from one ``make crossed`` run of the commit with the drawn commutator, the bootstrapped input short and the feed-forward bias of the DAC sources, the comparator bench's line from a rerun after the fix below. The commutator is extracted, every other block is a schematic. The wakeup bench was not run at these crossings.
 
 .. list-table::
    :header-rows: 1
@@ -503,58 +503,76 @@ We ran the short benches once at four crossings that the specification's ranges 
      - ff, high res and cap, 27 C, 1.8 V
      - limit
    * - common-mode loop phase margin (cmfb)
-     - 67.9 deg
-     - 65.9 deg
-     - 67.2 deg
-     - 67.6 deg
+     - 72.3 deg
+     - 67.4 deg
+     - 69.3 deg
+     - 70.5 deg
      - at least 45 deg
    * - common-mode loop unity gain (cmfb)
-     - 2.28 MHz
-     - 4.04 MHz
-     - 3.83 MHz
-     - 2.38 MHz
+     - 1.77 MHz
+     - 3.34 MHz
+     - 3.02 MHz
+     - 1.98 MHz
      -
    * - node common mode (cmfb)
-     - 0.899 V
-     - 0.902 V
-     - 0.899 V
-     - 0.902 V
+     - 0.915 V
+     - 0.918 V
+     - 0.921 V
+     - 0.914 V
      -
    * - DAC slope, smaller of up and down (slope)
      - 9.82 mV/ns
      - 14.9 mV/ns
-     - 17.0 mV/ns
+     - 17.1 mV/ns
      - 8.61 mV/ns
      - at least 7.5 mV/ns
    * - coupling gain g (slope)
-     - 0.780
-     - 0.733
-     - 0.729
-     - 0.781
-     -
-   * - reversal step (slope)
-     - 8.66 mV
-     - 9.70 mV
-     - 11.0 mV
-     - 7.60 mV
+     - 0.777
+     - 0.725
+     - 0.724
+     - 0.774
      -
    * - DAC current settled within 5 percent, 0.1 us ramp, en with the supply (startup)
-     - 0.71 us
+     - 0.75 us
+     - 0.65 us
      - 0.62 us
-     - 0.59 us
-     - 0.79 us
+     - 0.83 us
      - at most 2 us
-   * - full DAC current of the reference bias (startup)
-     - 5.42 uA
-     - 6.30 uA
-     - 7.19 uA
-     - 4.73 uA
-     -
    * - events in the last 0.5 us of that start (startup)
      - 35
+     - 49
      - 50
-     - 51
      - 36
      - at least 1
+   * - latch to current crossover (commutator)
+     - 0.49 ns
+     - 0.26 ns
+     - 0.40 ns
+     - 0.30 ns
+     - at most 0.6 ns
+   * - test-mode frequency, pins driven (testmode)
+     - 32.6 MHz
+     - 46.6 MHz
+     - 47.0 MHz
+     - 33.4 MHz
+     - 25 to 100 MHz
+   * - spread, pins open against driven (testmode)
+     - 0.08 %
+     - 0.07 %
+     - 0.07 %
+     - 0.008 %
+     - at most 5 %
+   * - comparator delay, 3.1 mV/ns node ramp (comparator)
+     - 5.89 ns
+     - 4.35 ns
+     - 4.50 ns
+     - 5.17 ns
+     - 1.8 ns budget
+   * - comparator systematic threshold error (comparator)
+     - 0.01 mV
+     - -0.50 mV
+     - -0.43 mV
+     - -0.44 mV
+     - 0.5 mV budget
 
-All figures are from the schematic. Every block works at these crossings and every row listed holds. Note that slow transistors with low resistors give the largest DAC slope met so far (17.0 mV/ns, against 15.9 at the fast sign-off corner), because the bias current follows the resistor. The self-test oscillation at that crossing is the one to watch against 100 MHz once the comparator is faster.
+One bench failed at these crossings, none of the blocks. The comparator bench drove its node through a fixed coupling-gain estimate of 0.8, and at the fast cold crossing and the fast transistors with high passives the 3.1 mV/ns ramp landed at 2.94 mV/ns, outside the bench's own 5 percent check, so the run gave no figure. The bench now measures its node's gain in a first short transient and rescales its sources, and every crossing then measures. The comparator keeps its first-cut delays here as at the sign-off corners. Note that slow transistors with low resistors give the largest DAC slope met so far (17.1 mV/ns, against 15.9 at the fast sign-off corner), because the bias current follows the resistor. The self-test oscillation at that crossing is the one to watch against 100 MHz once the comparator is faster.
