@@ -64,9 +64,9 @@ The analog core is the subcircuit `bustle_delta` in cells/bustle_delta.spice. Th
 | vinp, vinn | core | in | IF, 800 mV peak-to-peak differential full scale, from 1 kOhm per side, common mode 0.5 to 1.3 V |
 | vthp, vthn | core | in | threshold pair; Vt = vthp - vthn is 25 mV times g at tt (18.76 mV with g = 0.750), and their mean (0.9 V) is the node common mode |
 | en | core | in | enable, active high; low powers everything down and holds inc and dec low |
-| short | core | in | closes the input transmission gates; driven by the controller's short_if |
+| short | core | in | closes the bootstrapped input short; driven by the controller's short_if |
 | inc, dec | core | out | event pulses, 1 to 4 ns wide, for a 50 fF load |
-| test | controller | in | self-test request, active high; low resets the controller at once and opens the gates |
+| test | controller | in | self-test request, active high; low resets the controller at once and opens the input short |
 | tclk | controller | in | 10 MHz tester clock, used only by the self-test |
 | lim_lo[7:0], lim_hi[7:0] | controller | in | inclusive count limits |
 | pass, count[7:0] | controller | out | result and count, 0 while test is low, valid 24 tclk periods after test rises |
