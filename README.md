@@ -20,7 +20,7 @@ The IF is coupled through two 0.5 pF MIM capacitors onto a floating differential
 
 ## Results
 
-Figures of the converter with the drawn commutator extracted (capacitance only) and every other block on the schematic with estimated wire loads. Each figure comes from the bench named, run at the corner of its column by `signoff run` in one `.ci/run` on a fresh clone: tt is 1.8 V and 27 C, ss is 1.62 V and -20 C with high resistor and capacitor corners, ff is 1.98 V and 85 C with low ones. Every CI run writes its own table to build/signoff/bustle_delta/spec/table.md.
+Figures of the converter with the drawn commutator extracted (capacitance only) and every other block on the schematic with estimated wire loads. Each figure comes from the bench named, run at the corner of its column by `signoff run` in one `.ci/run` on a fresh clone (the commit that added the comparator bench's gain calibration): tt is 1.8 V and 27 C, ss is 1.62 V and -20 C with high resistor and capacitor corners, ff is 1.98 V and 85 C with low ones. Every CI run writes its own table to build/signoff/bustle_delta/spec/table.md.
 
 | figure | tt | ss | ff | limit | bench |
 |---|---|---|---|---|---|
@@ -34,8 +34,8 @@ Figures of the converter with the drawn commutator extracted (capacitance only) 
 | loop delay, worst of idle and full-scale events | 4.74 ns | 6.30 ns | 3.76 ns | at most 3 ns, extracted | loopdelay |
 | loop delay, idle loop only | 4.37 ns | 5.57 ns | 3.59 ns | | loopdelay |
 | comparator output to DAC reversal, worst event | 0.35 ns | 0.52 ns | 0.27 ns | 0.5 ns budget | loopdelay |
-| comparator delay, 3.1 / 6.9 / 14 mV/ns node ramp | 4.84 / 4.23 / 3.67 ns | 5.86 / 5.19 / 4.47 ns | 4.05 / 3.60 / 3.17 ns | 1.8 / 1.4 ns budget at ss | comparator |
-| comparator delay, 33 mV overdrive step | 3.07 ns | 3.82 ns | 2.61 ns | | comparator |
+| comparator delay, 3.1 / 6.9 / 14 mV/ns node ramp | 4.84 / 4.23 / 3.67 ns | 5.89 / 5.21 / 4.49 ns | 4.03 / 3.59 / 3.16 ns | 1.8 / 1.4 ns budget at ss | comparator |
+| comparator delay, 33 mV overdrive step | 3.07 ns | 3.86 ns | 2.57 ns | | comparator |
 | comparator systematic threshold error | -0.44 mV | 0.18 mV | -1.04 mV | 0.5 mV budget | comparator |
 | common-mode loop phase margin | 70.0 deg | 71.2 deg | 68.6 deg | at least 45 deg | cmfb |
 | common-mode loop unity gain | 2.4 MHz | 2.0 MHz | 2.9 MHz | | cmfb |
