@@ -160,8 +160,8 @@ Second revision, switched bias and other gain chains
 
    Two more attempts were run in the loop benches (schematic, drawn commutator extracted):
 
-   - Attempt 8, attempt 5 with the feedback resistor at twice the load and thinner gain devices (w=1 l=0.3, 95 kOhm loads), which keeps the output tripped for node errors up to 1.4 V at every corner. With its tails still switched by the latch state, the loop ran but stalled at each event at ss: the comparator that had just fired and dropped to its waiting current held its output high for about 15 ns, so when the other comparator fired both latch inputs were asserted, both steering switches conducted and the DAC stood still until the first output fell (loopdelay bench at ss, no reversal within 10 ns of a crossing). A waiting comparator must therefore either recover as fast as a running one or have its output gated by the latch state, and then it must not fire stale on being switched back.
-   - Attempt 9, attempt 8 with every tail on all the time and three units in each preamplifier tail. It is the first to meet the loop's own rows: 70.1 mV tracking error with no event fault in 265 events at tt (tracking bench), and a worst loop delay of 2.62 ns at ss (loopdelay bench, 2.59 ns idle, 0.59 ns comparator output to reversal). It draws 58.6 uA a comparator at tt and took the IP to 369 uW at tt against the 350 uW row, so it was not kept. In the reduced deck its trip sits -2.7, -0.4 and +2.4 mV from Vt at ss, tt and ff (-2.5, -0.2 and +2.7 mV with Vt at zero), because the shunt-feedback stage holds the mirror stage's output at its own balance level, which moves against the mirror's diode level from corner to corner. At ff that makes the 3.1 mV/ns delay 2.7 ns. With four bias units in place of five it drew 52 uA, and the ff delay rose to 3.2 ns.
+   - Attempt 8, attempt 5 with the feedback resistor at twice the load and thinner gain devices (w=1 l=0.3, 95 kOhm loads), which keeps the output tripped for node errors up to 1.4 V at every corner. With its tails still switched by the latch state, the loop ran but stalled at events at ss: the comparator that had just fired and dropped to its waiting current held its output high for about 15 ns, so when the other comparator fired both latch inputs were asserted, both steering switches conducted and the DAC stood still until the first output fell (loopdelay bench at ss, no reversal within 10 ns of a crossing). A waiting comparator must therefore either recover as fast as a running one or have its output gated by the latch state, and then it must not fire stale on being switched back.
+   - Attempt 9, attempt 8 with every tail on all the time, three units in each preamplifier tail and the first cut's PTAT bias. It is the first to meet the loop's own rows: 70.1 mV tracking error with no event fault in 265 events at tt (tracking bench), and a worst loop delay of 2.62 ns at ss (loopdelay bench, 2.59 ns idle, 0.59 ns comparator output to reversal). It draws 58.6 uA a comparator at tt and took the IP to 369 uW at tt against the 350 uW row, so it was not kept. In the reduced deck its trip sits -2.7, -0.4 and +2.4 mV from Vt at ss, tt and ff (-2.5, -0.2 and +2.7 mV with Vt at zero), because the shunt-feedback stage holds the mirror stage's output at its own balance level, which moves against the mirror's diode level from corner to corner. At ff that makes the 3.1 mV/ns delay 2.7 ns. With four bias units in place of five it drew 52 uA, and the ff delay rose to 3.2 ns.
 
    The first cut therefore stays, and the tracking, loop_delay and window rows stay pending. What the next revision needs is clear from these runs: a preamplifier load that carries the threshold array's current without dropping it (so that its gain can reach 5 without running the pairs out of headroom at ss), a gain chain with no feedback path that can reverse under overload and no level that moves against another over the corners, and either about 10 uA less a comparator than attempt 9 or a switched bias whose waiting comparator recovers within a few nanoseconds.
 
