@@ -1,4 +1,4 @@
-slope: DAC slopes, gain gain and reversal step through the 1 kOhm sources, steering forced
+slope: DAC slopes, coupling gain and reversal step through the 1 kOhm sources, steering forced
 
 .include benches/thresholds.inc
 .include benches/gain_probe.inc
