@@ -2,6 +2,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -51,6 +52,35 @@ def constant(table, name):
     if np.ptp(values) > 1e-9 * max(1.0, abs(values[0])):
         raise MeasureError(f"column {name} is not constant")
     return float(values[0])
+
+
+# SIMULATION LOGS
+
+# ngspice only warns of the last three, and goes on with a missing vector, a clipped value or no initial condition.
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|^\s*meas\w*\s.*\bfailed!"
+                        r"|^warning from checkvalid|^warning: (upper|lower) limit|^warning ?: ic on non-existent node", re.I)
+
+
+def log_errors(text):
+    """Lines of an ngspice log that make its run worthless."""
+    return [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
+
+
+def probe_gain(text):
+    """Coupling gain from the log of the gain probe deck, which prints it once as 'gain = number'."""
+    errors = log_errors(text)
+    if errors:
+        raise MeasureError(f"gain probe: {errors[0]}")
+    values = re.findall(r"(?m)^\s*gain\s*=\s*(\S*)\s*$", text)
+    if len(values) != 1:
+        raise MeasureError(f"gain probe: gain printed {len(values)} times, once expected")
+    try:
+        gain = float(values[0])
+    except ValueError:
+        raise MeasureError(f"gain probe: gain reads {values[0]!r}")
+    if not 0.3 < gain < 1.0:
+        raise MeasureError(f"gain probe: coupling gain {gain:g} is outside 0.3 to 1")
+    return gain
 
 
 # CROSSINGS

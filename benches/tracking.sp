@@ -2,11 +2,15 @@ tracking: full-scale 2 MHz sine through 1 kOhm sources
 
 .include benches/thresholds.inc
 .include cells/bustle_delta.spice
+
+* probe_gain comes from the gain probe that benches/probe_first.py runs ahead of this deck at
+* the same corner.
 .param fin = 2meg
 .param tsine = 200n
 .param tstart = 300n
 .param tstop = {tstart + 5 / fin}
 .param tend = {tstop + tail}
+.csparam probe_gain = {probe_gain}
 .csparam vdd = {vdd}
 .csparam vt = {vt}
 .csparam tstart = {tstart}
@@ -32,31 +36,22 @@ cdec dec 0 50f
 
 .include benches/latch_start.inc
 
-* COUPLING GAIN
-* g is read in the same run from a copy of the error node whose steering is forced by the bench.
-.include benches/gain_probe.inc
-vddr vddr 0 {vdd}
-xprobe vddr en vthp vthn gain_probe
-
 .tran 20p {tend} 0 50p
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xdut.errp) v(xdut.errn) v(inc) v(dec) v(sp) v(sn) v(vinp) v(vinn) i(vdd) v(xprobe.errp) v(xprobe.errn) v(xprobe.vinp) v(xprobe.vinn)
+save v(xdut.errp) v(xdut.errn) v(inc) v(dec) v(sp) v(sn) v(vinp) v(vinn) i(vdd)
 run
 
-source $ROOT/benches/gain_probe.ngs
-let gain_value = gain
 meas tran supply avg i(vdd) from=$&tstart to=$&tstop
 let power = -1e6 * supply * vdd
-echo "gain = $&gain"
 echo "power_uw = $&power"
 
 let error = v(xdut.errp) - v(xdut.errn)
 let vdrop = v(sp) - v(vinp) - v(sn) + v(vinn)
-let gain = 0 * time + gain_value
+let gain = 0 * time + probe_gain
 let threshold = 0 * time + vt
 let start = 0 * time + tstart
 let stop = 0 * time + tstop

@@ -2,14 +2,16 @@ wakeup: full-scale 2 MHz sine from power-up or from en held low
 
 .include benches/thresholds.inc
 .include cells/bustle_delta.spice
+
+* tramp and ten come from the row through the corner header, and probe_gain from the gain probe
+* that benches/probe_first.py runs ahead of this deck at the same corner.
 .param fin = 2meg
 .param error_limit = 75m
-.param tramp = 0.1u
-.param ten = 0
 .param tsupply = {tramp > 0 ? tramp : 1n}
 .param tready = {ten > 0 ? tsupply + ten : tsupply * 1.62 / vdd}
 .param tstop = {tready + 3u}
 .param tend = {tstop + tail}
+.csparam probe_gain = {probe_gain}
 .csparam supply = {vdd}
 .csparam tracking_limit = {error_limit}
 .csparam tstop = {tstop}
@@ -33,27 +35,17 @@ xdut vdd 0 vinp vinn vthp vthn en short inc dec bustle_delta
 cinc inc 0 50f
 cdec dec 0 50f
 
-* COUPLING GAIN
-* The probe has its own steady supply and enable, so g is read in the first 100 ns of every start.
-.include benches/gain_probe.inc
-vddr vddr 0 {vdd}
-xprobe vddr vddr vthp vthn gain_probe
-
 .tran 0.1n {tend} 0 0.2n
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(en) v(xdut.errp) v(xdut.errn) v(inc) v(dec) v(xprobe.errp) v(xprobe.errn) v(xprobe.vinp) v(xprobe.vinn)
+save v(vdd) v(en) v(xdut.errp) v(xdut.errn) v(inc) v(dec)
 run
 
-source $ROOT/benches/gain_probe.ngs
-let gain_value = gain
-echo "gain = $&gain"
-
 let error = v(xdut.errp) - v(xdut.errn)
-let gain = 0 * time + gain_value
+let gain = 0 * time + probe_gain
 let limit = 0 * time + tracking_limit
 let stop = 0 * time + tstop
 let logic = 0 * time + supply

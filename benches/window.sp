@@ -1,6 +1,10 @@
 window: static input-referred threshold window from a DC sweep of the error node
 
 .include benches/thresholds.inc
+
+* probe_gain comes from the gain probe that benches/probe_first.py runs ahead of this deck with the
+* same corner and mismatch sample.
+.csparam probe_gain = {probe_gain}
 .csparam half = {vdd / 2}
 
 * SUPPLIES AND REFERENCES
@@ -35,24 +39,17 @@ cincout incout 0 5f
 cdecout decout 0 5f
 rdac ib_dac 0 100k
 
-* COUPLING GAIN OF THE FULLY LOADED NODE
-.include benches/gain_probe.inc
-xprobe vdd en vthp vthn gain_probe
-
 .control
 set num_threads=1
-save v(errp) v(errn) v(incout) v(decout) v(xprobe.errp) v(xprobe.errn) v(xprobe.vinp) v(xprobe.vinn)
+save v(errp) v(errn) v(incout) v(decout)
 tran 50p 3.7u 0 2n
 let error = v(errp) - v(errn)
 meas tran inc_trip find error when v(incout)=$&half rise=1
 meas tran dec_trip find error when v(decout)=$&half rise=1 from=1.9u
 
-source $ROOT/benches/gain_probe.ngs
-
-let window = (inc_trip - dec_trip) / gain * 1e3
+let window = (inc_trip - dec_trip) / probe_gain * 1e3
 let inc_trip_mv = inc_trip * 1e3
 let dec_trip_mv = dec_trip * 1e3
-echo "gain = $&gain"
 echo "inc_trip_mv = $&inc_trip_mv"
 echo "dec_trip_mv = $&dec_trip_mv"
 echo "window_mv = $&window"

@@ -138,5 +138,5 @@ The first cut was read as a netlist and run: the sign-off run of its CI, the tra
    * - 17
      - The gain probe's meas lines, the latch .ic line and the end-time margin are copied into three decks each, and the tracking deck simulates a second copy of the node for its whole run to read g.
      - low
-     - The probe's measurement is one control script (benches/gain_probe.ngs), the latch line one include (benches/latch_start.inc), and the closed-loop decks take their run-past margin from benches/thresholds.inc and their end time from a netlist .tran, which ngspice reads at full precision. The second copy of the node is still simulated for the whole run.
-     - tracking, window, slope, loopdelay, selftest, testmode and wakeup decks; CPU table in doc/cpu_time.rst
+     - The probe's measurement is one control script (benches/gain_probe.ngs), the latch line one include (benches/latch_start.inc), and the closed-loop decks take their run-past margin from benches/thresholds.inc and their end time from a netlist .tran, which ngspice reads at full precision. The tracking, wakeup and window benches run the probe on its own for 100 ns at the same corner (benches/gain_probe.sp) and pass g into their deck, so the second copy of the node is no longer simulated for the whole run.
+     - tracking, window, slope, loopdelay, selftest, testmode and wakeup decks; probe_first.py tests in tests/test_events.py; CPU table in doc/cpu_time.rst

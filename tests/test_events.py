@@ -6,6 +6,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import events  # noqa: E402
+import probe_first  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 NS = 1e-9
@@ -363,3 +364,65 @@ def test_garbled_wakeup_table_fails():
 
 def test_wakeup_table_without_enable_fails():
     assert events.main(["wakeup", os.path.join(CASES, "no_enable_wakeup.txt")]) == 1
+
+
+# GAIN PROBE LOG
+
+def read_case(name):
+    with open(os.path.join(CASES, name)) as handle:
+        return handle.read()
+
+
+def test_probe_gain_is_read_from_the_log():
+    assert events.probe_gain(read_case("gain_probe_tt.log")) == pytest.approx(0.7505396897, rel=1e-9)
+
+
+def test_probe_gain_out_of_range_fails():
+    text = read_case("gain_probe_tt.log")
+    for wrong in ("1.5010793794e+00", "-7.5053968968e-01", "nan"):
+        with pytest.raises(events.MeasureError):
+            events.probe_gain(text.replace("7.5053968968e-01", wrong))
+
+
+def test_probe_gain_printed_twice_or_never_fails():
+    text = read_case("gain_probe_tt.log")
+    with pytest.raises(events.MeasureError, match="2 times"):
+        events.probe_gain(text + "gain = 7.4e-01\n")
+    with pytest.raises(events.MeasureError, match="0 times"):
+        events.probe_gain(text.replace("gain = ", "gain_value = "))
+
+
+def test_probe_run_cut_short_fails():
+    with pytest.raises(events.MeasureError, match="Timestep too small"):
+        events.probe_gain(read_case("gain_probe_cut.log"))
+    assert len(events.log_errors(read_case("gain_probe_cut.log"))) == 7
+
+
+def test_garbled_probe_gain_fails():
+    with pytest.raises(events.MeasureError, match="reads"):
+        events.probe_gain(read_case("gain_probe_garbled.log"))
+
+
+def test_log_errors_pass_plain_warnings():
+    assert events.log_errors("Warning : voltage source ven has non-increasing PWL time points.\n"
+                             "Note: Dynamic gmin stepping completed\n") == []
+    assert events.log_errors("Warning : IC on non-existent node xdut.xcommutator.state\n") != []
+
+
+# PROBE FIRST
+
+def test_deck_puts_the_lines_under_the_title():
+    text = probe_first.deck("benches/gain_probe.sp", [".include header.spice", ".param probe_gain = 0.75"])
+    lines = text.split("\n")
+    assert lines[0].startswith("gain probe:")
+    assert lines[1:3] == [".include header.spice", ".param probe_gain = 0.75"]
+    assert "$ROOT" not in text and f"source {probe_first.ROOT}/benches/gain_probe.ngs" in text
+
+
+def test_probe_first_outside_signoff_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert probe_first.main(["wakeup"]) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+    assert probe_first.main(["nosuchbench"]) == 1
+    assert "no deck" in capsys.readouterr().err

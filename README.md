@@ -94,7 +94,7 @@ The project needs `signoff`, the sign-off command of this machine, together with
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the core that joins them |
 | layout/ | Magic scripts of the drawn blocks (the commutator), built into build/layout/ |
-| benches/ | ngspice decks, the gain probe, the event measurements (events.py) and the plot script |
+| benches/ | ngspice decks, the gain probe and the script that runs it ahead of the tracking, wakeup and window decks (probe_first.py), the event measurements (events.py) and the plot script |
 | rtl/ | the self-test controller |
 | signoff/ | the configurations (the converter and the drawn commutator), the locked limits, the pending list, and the crossed-corner configuration in signoff/crossed/ |
 | tests/ | pytest tests of the measurements with their inputs in tests/cases/, and the planted faults in tests/faults/ |
