@@ -62,6 +62,76 @@ The table gives ngspice's total analysis time, in seconds, for each bench at eac
      - 1.3
      - 1.1
 
-The whole set is about 15,400 seconds. The sign-off command spent 2,203 s of wall time on the converter's spec check, and the whole ``.ci/run`` took about 40 minutes, over the 30 minutes that CI aims at. The wake-up bench is 42 percent of the total, and each of its runs carries a second copy of the error node for the gain probe: the en-low start at tt took 86 s with the probe left out and 271 s with it (runs alone, not committed). The probe's copy also doubles the tracking bench. A cheaper coupling-gain measurement in the same deck would bring CI back under 30 minutes, and it is not built yet.
+The whole set is about 15,400 seconds. The sign-off command spent 2,203 s of wall time on the converter's spec check, and the whole ``.ci/run`` took about 40 minutes, over the 30 minutes that CI aims at. The wake-up bench was 42 percent of the total, because each of its runs carried a second copy of the error node for the gain probe through the whole transient: the en-low start at tt took 86 s with the probe left out and 271 s with it (runs alone, not committed). The probe's copy also doubled the tracking bench. The next section describes how the probe now runs.
 
 The commutator's own configuration (DRC, LVS, extraction, its latch bench at three corners and its layout fault) took about 30 s of wall time, and the converter's circuit fault reruns the cmfb bench at three corners in a few seconds.
+
+Gain probe run first
+--------------------
+
+The tracking, wakeup and window benches divide by the coupling gain g of the fully loaded error node, which the gain probe (benches/gain_probe.inc) measures from the change in the node's slope while its steering is forced and its input ramps. The probe used to sit in each bench's own deck and was simulated for the whole transient, although g is read in its first 100 ns. Each of these benches is now a command bench, benches/probe_first.py, which writes two decks into the run folder on the corner header and the cells that signoff supplies:
+
+- the probe alone for 100 ns (benches/gain_probe.sp), which prints g,
+- the bench's deck without the probe, with g passed in as the parameter probe_gain.
+
+Both run in ngspice on one thread. The script stops with an error on any ngspice error, failed measure or missing g, and then prints the same figures as before through events.py. We did not use a second circuit in one ngspice run (source and setcirc), because signoff writes the kit's models into the deck itself and a netlist sourced from the control section could not reach them.
+
+The probe deck keeps the wakeup deck's 0.2 ns maximum step. In the window bench the probe now draws its mismatch with the sample's seed in a run of its own, so the g of a sample differs from that of the old in-deck copy by up to about 0.3 percent.
+
+The figures below are from ``signoff sim signoff/bustle_delta.toml BENCH --corner tt`` on the commit before the change and on the change itself, with the commutator extracted and every other block on the schematic. The tracking and wakeup benches ran one simulation at a time (``-j 1``) and window two (``-j 2``). Other projects' simulations shared the eight cores throughout, so the CPU times are again higher than a run alone would take. CPU time is ngspice's total analysis time summed over the bench's runs, probe runs included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - figure
+     - before
+     - after
+   * - tracking
+     - g
+     - 0.75061
+     - 0.75054
+   * - tracking
+     - error_mv
+     - 95.40
+     - 94.96
+   * - tracking
+     - event_faults, events
+     - 0, 190
+     - 0, 190
+   * - tracking
+     - power_uw, delta_mv
+     - 255.93, 8.916
+     - 255.94, 8.916
+   * - tracking
+     - CPU time
+     - 471 s
+     - 210 s (probe 1.6 s)
+   * - wakeup
+     - g
+     - 0.75054
+     - 0.75054
+   * - wakeup
+     - wake_us at tramp and ten of 0.1u and 0, 10u and 0, 0.1u and 1u, 10u and 1u, 0 and 0.5u
+     - 2.985, 2.983, 2.979, 3.000, 2.991
+     - 2.986, 2.986, 2.979, 2.996, 2.986
+   * - wakeup
+     - CPU time, five starts
+     - 1,605 s
+     - 603 s (probe 10 s)
+   * - wakeup
+     - CPU time, en-low start
+     - 192 s
+     - 78 s
+   * - window
+     - window_mv, 3 sigma of 30 samples
+     - 27.23 to 69.36
+     - 27.22 to 69.31
+   * - window
+     - CPU time, 30 samples
+     - 224 s
+     - 110 s (probe 51 s)
+
+The tracking error moved by 0.46 percent, and most of that is the solver's step sequence, which changes once the probe's edges no longer share it. The same tracking deck after the change with a 40 ps maximum step in place of 50 ps read 94.77 mV (a run not committed). Every wake-up start still reads the end of its run, for the reason given in the README. The slope bench already simulates the probe alone and is unchanged.
+
+Scaled by these ratios, the set in the table above would fall from about 15,400 s to about 9,800 s of CPU time. CI has not been rerun with the change, so its wall time is not measured yet.
