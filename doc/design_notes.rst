@@ -165,6 +165,47 @@ Second revision, switched bias and other gain chains
 
    The first cut therefore stays, and the tracking, loop_delay and window rows stay pending. What the next revision needs is clear from these runs: a preamplifier load that carries the threshold array's current without dropping it (so that its gain can reach 5 without running the pairs out of headroom at ss), a gain chain with no feedback path that can reverse under overload and no level that moves against another over the corners, and either about 10 uA less a comparator than attempt 9 or a switched bias whose waiting comparator recovers within a few nanoseconds.
 
+Symmetric second stage
+   Attempt 10 kept attempt 9's front end (a 16 um2 signal pair, NMOS cascodes, res_high_po loads under a common top resistor) and removed the corner-moving level that set its trip error. The mirror second stage is replaced by an NMOS pair fed by two matched PMOS current sources, with the same shunt-feedback stage on each drain, so both drains sit at the same level. Only one side goes on to the copy stage and the output. The threshold array became one series string of two w=16 l=1 devices and one w=16 l=2 device a side, because at the preamplifier output the strings alone balance 0.6 to 1.0 mV low and the long devices alone 0.2 to 0.8 mV high.
+
+   The figures come from the comparator bench with each candidate in place of cells/comparator.spice (schematic), from the window bench at tt with 12 mismatch samples, and from the loopdelay bench at ss (schematic, drawn commutator extracted). None of the candidate cells is committed.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - candidate
+        - 3.1 mV/ns, tt / ss / ff
+        - trip error, tt / ss / ff
+        - current a comparator, tt
+        - other runs
+      * - 10a, attempt 9's chain with two units in each preamplifier tail and 30 kOhm loads
+        - 2.19 / 2.29 / 2.30 ns
+        - -1.50 / -3.01 / -0.11 mV
+        - 51.5 uA
+        -
+      * - 10g, the symmetric second stage, mixed threshold array, 1 um2 second pair
+        - 2.33 / 3.10 / 1.92 ns
+        - 0.16 / 0.67 / -0.13 mV
+        - 61.8 uA
+        - loop delay 3.81 ns at ss (0.64 ns output to reversal); offset sigma 2.4 and 3.4 mV at the node
+      * - 10i, 10g with minimum-size shunt-feedback and copy devices
+        - 2.28 / 3.42 / 1.55 ns
+        - 0.31 / 1.53 / -0.85 mV
+        - 60.9 uA
+        - loop delay 4.26 ns at ss
+      * - 10k, 10g with three units in each preamplifier tail, 20 kOhm loads and two more inverters at the output
+        - 1.93 / 2.66 / 1.58 ns
+        - 0.07 / 0.49 / -0.13 mV
+        - 71.5 uA
+        - offset sigma 4.5 and 3.1 mV at the node
+
+   - The symmetric stage works for accuracy. The stages after the preamplifier moved the trip by -2.4 to +0.9 mV with the mirror and by at most 0.45 mV without it, and with the mixed array the whole trip stays within 0.7 mV of Vt at every corner.
+   - Speed and current do not meet together. A 3.1 mV/ns ramp driven straight onto the node of 10g at ss spends 1.06 ns in the preamplifier, 0.78 ns in the shunt-feedback stage, 0.64 ns in the copy stage and 0.60 ns in the output inverter (a reduced deck, not committed). Each resistor-loaded stage is an RC of about 0.7 ns at 9 uA. 10k comes within reach of the loop's delay but draws 71.5 uA a comparator at tt, which would take the IP to about 380 uW against 350 uW.
+   - The offset is worse than the front end alone predicts (1.3 mV for the signal pair and 0.65 mV for the array). The second pair of 1 um2 behind a preamplifier gain near 3.4 and the narrow load resistors (0.78 percent each in the kit's models) bring it to 2.4 to 4.5 mV, and with g at 0.64 the window's 3 sigma reaches 18 to 22 mV against 15 mV.
+   - Note that the larger signal pair alone takes g from 0.75 to 0.64 at tt, so Vt would follow to about 16 mV.
+
+   The first cut therefore still stays. The runs point to three changes for the next revision: a comparator bias that is flat in temperature like the DAC's, since the PTAT share leaves the comparator 24 percent below its tt current at ss, where the delay binds; smaller comparator reference currents, which would free about 7 uA of the IP's budget; and a second pair of at least 4 um2 behind a preamplifier gain of 5, which needs the loads to carry less than the full tail current.
+
 Cascode bias in the ib path
    A diode-connected nfet stacked on the bias diode gave the cascode gate voltage without extra current, but it raised ib_inc to 1.51 V at ss and left the bias block's PMOS output with 0.11 V. The cascode gates were tied to the load's common node instead, which keeps both the pairs and the cascodes saturated at ss and ff.
 

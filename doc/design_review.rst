@@ -93,12 +93,12 @@ The first cut was read as a netlist and run: the sign-off run of its CI, the tra
    * - 8
      - The comparator takes 3.5 to 4.9 ns against 1.9 ns, and 3.3 ns at tt even for a 33 mV overdrive step, so most of it is propagation after the preamplifier, whose second stage carries both gain-stage gates on about 5 uA a side. The node swings 35 to 70 mV beyond each threshold and tracking misses by 20 to 24 mV.
      - high
-     - Not fixed. Nine redesign attempts after the first cut are recorded in doc/design_notes.rst (Comparator), most of them with another gain chain than the first cut. The one that met the loop's tracking and delay rows (70.1 mV at tt, 2.62 ns at ss) took the IP to 369 uW against 350 uW, so the first cut stays and the rows stay pending.
+     - Not fixed. Ten redesign attempts after the first cut are recorded in doc/design_notes.rst (Comparator), most of them with another gain chain than the first cut. The one that met the loop's tracking and delay rows (70.1 mV at tt, 2.62 ns at ss) took the IP to 369 uW against 350 uW, so the first cut stays and the rows stay pending.
      - comparator bench (three ramps and a step, every corner); tracking and loop_delay rows, pending
    * - 9
      - Offset sigma is 4.6 mV at the node: the 4 um2 signal pair alone gives about 2.5 mV, and the second stage is divided by a preamplifier gain of about 3.
      - high
-     - Not fixed. The attempts reached 3.1 to 3.3 mV, because the preamplifier load carries the threshold array's current too and keeps its gain near 2.6.
+     - Not fixed. The attempts reached 2.4 to 4.5 mV, because the preamplifier load carries the threshold array's current too and keeps its gain between 2.6 and 3.4.
      - window row, 30 samples at every corner, pending
    * - 10
      - With en low for 0.5 us the node drifts to 1.7 V, the common-mode loop undershoots to 0.55 V after en and the error reaches 0.42 V at tt and 0.65 V at ss, more than 1 us after en.
