@@ -1,0 +1,31 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=xpulsegen"
+spice_sym_def=".include cells/pulsegen.spice"
+}
+V {}
+S {}
+E {}
+B 4 -80 -20 80 80 {}
+L 4 -100 0 -80 0 {}
+L 4 -100 20 -80 20 {}
+L 4 -100 40 -80 40 {}
+L 4 -100 60 -80 60 {}
+L 4 80 0 100 0 {}
+L 4 80 20 100 20 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=vdd dir=inout}
+B 5 -102.5 17.5 -97.5 22.5 {name=vss dir=inout}
+B 5 -102.5 37.5 -97.5 42.5 {name=en dir=in}
+B 5 -102.5 57.5 -97.5 62.5 {name=q dir=in}
+B 5 97.5 -2.5 102.5 2.5 {name=inc dir=out}
+B 5 97.5 17.5 102.5 22.5 {name=dec dir=out}
+T {@symname} 0 -40 0 0 0.3 0.3 {hcenter=true}
+T {@name} 0 85 0 0 0.25 0.25 {hcenter=true}
+T {vdd} -75 -5 0 0 0.2 0.2 {}
+T {vss} -75 15 0 0 0.2 0.2 {}
+T {en} -75 35 0 0 0.2 0.2 {}
+T {q} -75 55 0 0 0.2 0.2 {}
+T {inc} 75 -5 0 1 0.2 0.2 {}
+T {dec} 75 15 0 1 0.2 0.2 {}
