@@ -204,7 +204,15 @@ Symmetric second stage
    - The offset is worse than the front end alone predicts (1.3 mV for the signal pair and 0.65 mV for the array). The second pair of 1 um2 behind a preamplifier gain near 3.4 and the narrow load resistors (0.78 percent each in the kit's models) bring it to 2.4 to 4.5 mV, and with g at 0.64 the window's 3 sigma reaches 18 to 22 mV against 15 mV.
    - Note that the larger signal pair alone takes g from 0.75 to 0.64 at tt, so Vt would follow to about 16 mV.
 
+   Three more variants of 10k were run with the comparator bench (schematic):
+
+   - 10n, 10k with the comparator bias taken from a PTAT and a CTAT share like the DAC's. The current at ss rose from 54.4 to 57.8 uA and the 3.1 mV/ns delay at ss only went from 2.66 to 2.64 ns, because the resistor-loaded stages set their own currents. It draws 70.3 uA at tt.
+   - 10p, 10n with 60 kOhm loads in the shunt-feedback and copy stages. These two stages then took 0.76 ns at ss in place of 1.30 ns, but the output inverters took 0.81 ns, because the copy stage's smaller swing crosses their threshold slowly, and the trip error spread to +1.34 and -1.29 mV. It draws 84.2 uA at tt.
+   - 10r, 10n with a PMOS current-source load on the copy stage in place of its resistor. The copy stage took 1.8 ns at every corner, so this was dropped at once.
+
    The first cut therefore still stays. The runs point to three changes for the next revision: a comparator bias that is flat in temperature like the DAC's, since the PTAT share leaves the comparator 24 percent below its tt current at ss, where the delay binds; smaller comparator reference currents, which would free about 7 uA of the IP's budget; and a second pair of at least 4 um2 behind a preamplifier gain of 5, which needs the loads to carry less than the full tail current.
+
+   A fourth lever is in the loop rather than the comparator, and it was worked out by hand only. The worst event at ss is the slowest approach, where the node moves at g (S - 5.03 mV/ns), only about 3 mV/ns with S at 9.2 mV/ns. S spans 9.2 to 15.9 mV/ns because the PTAT share of the DAC current and the MIM corner both fall at ss. A DAC current with a larger CTAT share would be higher when cold and lower when hot, so S would spread less over the sign-off corners, and the slowest approach at ss would be about 5 mV/ns at the node. Such a DAC current is lowest at ss and 85 C, a crossing that the slope row must then hold too.
 
 Cascode bias in the ib path
    A diode-connected nfet stacked on the bias diode gave the cascode gate voltage without extra current, but it raised ib_inc to 1.51 V at ss and left the bias block's PMOS output with 0.11 V. The cascode gates were tied to the load's common node instead, which keeps both the pairs and the cascodes saturated at ss and ff.
