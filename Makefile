@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 # The benches' post scripts call python3, so the project's environment comes first on the path.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all layout sim test check crossed clean
+.PHONY: all layout sim test logic check crossed clean
 
 all: build/selftest.vvp
 
@@ -33,6 +33,10 @@ sim: all layout $(VENV)/installed
 
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
+
+# Controller's testbench and reset tests alone, into build/logic
+logic:
+	python3 benches/logic.py
 
 check: all layout test
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
