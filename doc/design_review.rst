@@ -41,7 +41,7 @@ The plan was read by reviewers who had no part in it, with only the specificatio
      - The controller had no reset without tclk, so a flop that powered up high could short the IF for good, and a short low pulse on test could be missed.
      - high
      - Every flop is reset asynchronously while test is low, released through the synchroniser; the gate control is test AND short; pass and count read 0 while test is low.
-     - rtl/selftest.sv; the reset tests in Icarus are not built yet
+     - logic bench reset cases with tclk still from power-up, tclk stopped before test falls, a 30 ns low pulse on test, a fall mid-count and a loop stopped before test falls; logic_reset and logic_bench rows
    * - 7
      - Start-up and self-test decks that run for tens of microseconds put CI near 130 CPU minutes.
      - medium
@@ -74,7 +74,7 @@ Second reading of the plan
      - A tester that raises test together with en, or ties test high at power-up, gets a count from a loop that has not started, or a controller that never saw a reset.
      - medium
      - test must stay low until 2 us after both the supply and en are up. The 24 periods count from its last rise.
-     - README port table; not simulated
+     - README port table; logic bench case test_high_from_power_up records what test held high from power-up does, outside that rule and not counted
 
 Review of the first cut
 -----------------------

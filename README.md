@@ -54,6 +54,13 @@ Power at tt is over the 250 uW stretch row (the first cut drew 234 uW); the feed
 
 The plot is drawn by benches/plot_tracking.py from the tracking run at tt of that CI run; `make sim` draws the same plot into build/tracking.png.
 
+The self-test controller has a self-checking testbench in Icarus around the real-number model (benches/selftest_tb.sv, run by the logic bench or by `make logic`). It runs the model's self-oscillation at about 30, 55 and 95 MHz and at 225 MHz for a saturating count, checks count against 1.6 us times the frequency that it measures from the inc edges and pass at both limit edges, and adds reset tests that fail on any unknown output. With test held high from power-up, which the datasheet's power-up rule excludes, the controller stays unknown until test first falls. The figures are from `signoff sim signoff/bustle_delta.toml logic` on the commit that added the testbench (doc/selftest.rst lists the cases).
+
+| figure | value | limit | bench |
+|---|---|---|---|
+| failed checks, 14 cases | 0 | 0 | logic |
+| unknown outputs | 0 | 0 | logic |
+
 ## Ports
 
 The analog core is the subcircuit `bustle_delta` in cells/bustle_delta.spice. The self-test controller is rtl/selftest.sv and drives the core's `short` pin.
