@@ -310,6 +310,19 @@ module selftest_rig #(
     end_case({result(counted, measured), ", 30 ns low pulse mid-window"});
   endtask
 
+  // Every output must read 0 within 1 ps of the fall, with or without tclk. A full run with
+  // tclk follows the pause.
+  task automatic fall_then_run(input string moment, input real pause, output logic [7:0] counted,
+                               output real measured);
+    test = 1'b0;
+    #(SETTLE);
+    if (short_if !== 1'b0 || pass !== 1'b0 || count !== 8'd0)
+      fail($sformatf("short_if %b, pass %b, count %0d 1 ps after test fell %s", short_if, pass, count, moment));
+    #(pause);
+    clock_on = 1'b1;
+    self_test(limit_low, limit_high, counted, measured);
+  endtask
+
   task automatic tclk_stopped_then_fall();
     logic [7:0] counted;
     real        measured;
@@ -319,12 +332,7 @@ module selftest_rig #(
     #(1000.0) clock_on = 1'b0;
     #(500.0);
     if (short_if !== 1'b1) fail($sformatf("short_if %b with test high and tclk stopped", short_if));
-    test = 1'b0;
-    #(SETTLE);
-    if (short_if !== 1'b0) fail($sformatf("short_if %b 1 ps after test fell with tclk stopped", short_if));
-    #(500.0);
-    clock_on = 1'b1;
-    self_test(limit_low, limit_high, counted, measured);
+    fall_then_run("with tclk stopped", 500.0, counted, measured);
     end_case({result(counted, measured), " after the restart"});
   endtask
 
@@ -334,12 +342,7 @@ module selftest_rig #(
     begin_case("fall_mid_count");
     start(limit_low, limit_high);
     #(1200.0);
-    test = 1'b0;
-    #(SETTLE);
-    if (short_if !== 1'b0 || pass !== 1'b0 || count !== 8'd0)
-      fail($sformatf("short_if %b, pass %b, count %0d 1 ps after test fell", short_if, pass, count));
-    #(300.0);
-    self_test(limit_low, limit_high, reference, measured);
+    fall_then_run("mid-window", 300.0, reference, measured);
     end_case({result(reference, measured), " after the restart"});
   endtask
 
