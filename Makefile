@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 # The benches' post scripts call python3, so the project's environment comes first on the path.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all layout sim test check crossed clean
+.PHONY: all layout sim test check crossed flow clean
 
 all: build/selftest.vvp
 
@@ -40,6 +40,10 @@ check: all layout test
 # Crossed corners, outside CI
 crossed: all layout $(VENV)/installed
 	signoff run signoff/crossed/corners.toml
+
+# Controller through the OpenROAD flow, into build/flow
+flow:
+	python3 flow/selftest_flow.py
 
 clean:
 	rm -rf build
