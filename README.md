@@ -47,6 +47,7 @@ Figures of the converter with the drawn commutator extracted (capacitance only) 
 | events in the last 0.5 us of a start, fewest of the four starts | 41 | 32 | 52 | at least 1 | startup |
 | wake-up, full-scale input, latest of the five starts | 3.00 us | 3.00 us | 3.00 us | at most 2 us | wakeup |
 | commutator latch to current crossover, worst direction, extracted | 0.35 ns | 0.51 ns | 0.27 ns | at most 0.6 ns | commutator (signoff/commutator.toml) |
+| self-test controller after the OpenROAD flow: violations, setup / hold slack with a 5 % derate | | 0, 3.72 / 0.639 ns | 0, 8.12 / 0.156 ns | 0, at least 0 | flow |
 
 Power at tt is over the 250 uW stretch row (the first cut drew 234 uW); the feed-forward bias of the DAC sources alone added about 14 uW (doc/design_notes.rst, Frontend). The wake-up figure reads the end of each run, because the first-cut comparator's steady-state error (95 to 103 mV) already exceeds the 75 mV limit that wake-up is measured against. Read from the waveforms, the node is back within 1.3 us of the supply or en at every start (doc/design_notes.rst, Frontend). The comparator is the block that the tracking, loop delay, window and wake-up rows wait on, and the redesign attempts so far are recorded in doc/design_notes.rst (Comparator). The rows that are not met yet, and the parts of the specification that are not built yet, are listed with their reasons in signoff/pending, which CI prints.
 
@@ -81,6 +82,8 @@ Two commands:
 - `make check` builds the controller for ngspice's d_cosim and the layouts, runs the measurement tests (pytest) and runs `signoff run` on every configuration in signoff/. It gives the verdict.
 
 `make crossed` runs the short benches at four corners that the sign-off corners do not reach (slow transistors hot, fast transistors cold, and the passives crossed against the transistors), outside CI.
+
+`make flow` takes the self-test controller through the stock OpenROAD flow on sky130hd into build/flow, as the flow bench of `signoff run` does: Yosys with read_slang, placement, clock trees, routing and KLayout's DRC, then OpenSTA on the routed layout with the ss_n40C_1v60 and ff_n40C_1v95 libraries and a 5 % derate. The flow's own LVS is not run, because it fails as installed (doc/flow.rst). The flow line of the results table comes from `signoff sim signoff/bustle_delta.toml flow` on a fresh clone of the commit that added the flow bench, and its ss and ff columns are those two libraries.
 
 CI runs `.ci/run`, which installs the Debian packages make and python3-venv, runs `make check` and prints signoff/pending.
 
