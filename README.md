@@ -18,6 +18,8 @@ The IF is coupled through two 0.5 pF MIM capacitors onto a floating differential
  selftest (SystemVerilog): test, tclk, inc, lim_lo, lim_hi --> short, count[7:0], pass
 ```
 
+The datasheet is doc/datasheet.md.
+
 ## Results
 
 Figures of the converter with the drawn commutator extracted (capacitance only) and every other block on the schematic with estimated wire loads. Each figure comes from the bench named, run at the corner of its column by `signoff run` in one `.ci/run` on a fresh clone (the commit that added the comparator bench's gain calibration): tt is 1.8 V and 27 C, ss is 1.62 V and -20 C with high resistor and capacitor corners, ff is 1.98 V and 85 C with low ones. Every CI run writes its own table to build/signoff/bustle_delta/spec/table.md.
@@ -64,7 +66,7 @@ The self-test controller has a self-checking testbench in Icarus around the real
 
 ## Ports
 
-The analog core is the subcircuit `bustle_delta` in cells/bustle_delta.spice. The self-test controller is rtl/selftest.sv and drives the core's `short` pin.
+The analog core is the subcircuit `bustle_delta` in cells/bustle_delta.spice, and xschem/ holds its symbol and a schematic that places the blocks as symbols whose netlists are the SPICE cells. `make test` netlists that schematic and compares it with cells/bustle_delta.spice in Netgen. The self-test controller is rtl/selftest.sv and drives the core's `short` pin.
 
 | port | block | direction | description |
 |---|---|---|---|
@@ -96,7 +98,7 @@ CI runs `.ci/run`, which installs the Debian packages make and python3-venv, run
 
 ## Tools
 
-The project needs `signoff`, the sign-off command of this machine, together with ngspice 45 with d_cosim, Icarus Verilog, Magic, and the SKY130A PDK under $PDK_ROOT. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command of this machine, together with ngspice 45 with d_cosim, Icarus Verilog, Magic, Netgen, xschem, the OpenROAD flow scripts in $FLOW_HOME (with Yosys, OpenROAD and KLayout), and the SKY130A PDK under $PDK_ROOT. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Layout of the repository
 
@@ -106,6 +108,9 @@ The project needs `signoff`, the sign-off command of this machine, together with
 | layout/ | Magic scripts of the drawn blocks (the commutator), built into build/layout/ |
 | benches/ | ngspice decks, the gain probe and the script that runs it ahead of the tracking, wakeup and window decks (probe_first.py), the event measurements (events.py) and the plot script |
 | rtl/ | the self-test controller |
+| model/ | the real-number model of the converter |
+| flow/ | the controller's OpenROAD flow: settings, constraints, the script that runs it and reads its reports |
+| xschem/ | the core's symbol, its schematic of block symbols and the Netgen comparison |
 | signoff/ | the configurations (the converter and the drawn commutator), the locked limits, the pending list, and the crossed-corner configuration in signoff/crossed/ |
 | tests/ | pytest tests of the measurements with their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | design review, design notes, CPU times, the tracking plot and the commutator's layout |
+| doc/ | the datasheet with its template and generator, design review, design notes, notes on the controller's bench and flow, CPU times, and the plots |
