@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 # The benches' post scripts call python3, so the project's environment comes first on the path.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all layout sim test check crossed clean
+.PHONY: all layout sim test check crossed model-sweep clean
 
 all: build/selftest.vvp
 
@@ -40,6 +40,12 @@ check: all layout test
 # Crossed corners, outside CI
 crossed: all layout $(VENV)/installed
 	signoff run signoff/crossed/corners.toml
+
+# Model sweeps at tt, outside CI: the model bench measures the parameters, then the model alone runs
+# SNDR against input level and frequency and the time step check, and rewrites the tables and plot in doc/.
+model-sweep: all layout $(VENV)/installed
+	signoff sim signoff/bustle_delta.toml model --corner tt
+	$(PYTHON) model/sweep.py build/signoff/bustle_delta.sim.model/spec/model/tt/command.log
 
 clean:
 	rm -rf build

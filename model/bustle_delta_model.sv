@@ -38,6 +38,7 @@ module bustle_delta_model #(
   real    delta;
   bit     rising;
   bit     pending;
+  bit     held;
   integer seed;
 
   function automatic real dither();
@@ -57,8 +58,9 @@ module bustle_delta_model #(
     event_ns = 0.0;
     rising   = START_UP;
     pending  = 1'b0;
+    held     = 1'b0;
     delta    = DELTA;
-    threshold = VT_INC + dither();
+    threshold = (START_UP ? VT_INC : VT_DEC) + dither();
   end
 
   // INTEGRATION
@@ -75,7 +77,10 @@ module bustle_delta_model #(
       rising   = START_UP;
       feedback = input_mv;
       error    = 0.0;
+      if (!held) threshold = (START_UP ? VT_INC : VT_DEC) + dither();
+      held     = 1'b1;
     end else begin
+      held     = 1'b0;
       if (pending && reverse_at <= t_now) begin
         span = reverse_at - (t_now - STEP);
         feedback = feedback + (rising ? -S_UP : S_DOWN) * span;
