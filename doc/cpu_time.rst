@@ -135,3 +135,58 @@ The figures below are from ``signoff sim signoff/bustle_delta.toml BENCH --corne
 The tracking error moved by 0.46 percent, and most of that is the solver's step sequence, which changes once the probe's edges no longer share it. The same tracking deck after the change with a 40 ps maximum step in place of 50 ps read 94.77 mV (a run not committed). Every wake-up start still reads the end of its run, for the reason given in the README. The slope bench already simulates the probe alone and is unchanged.
 
 Scaled by these ratios, the set in the table above would fall from about 15,400 s to about 9,800 s of CPU time. CI has not been rerun with the change, so its wall time is not measured yet.
+
+Model bench
+-----------
+
+The model bench runs seven ngspice decks and two model runs in Icarus at each corner, one after another. The table gives ngspice's elapsed time for each deck (one thread, so close to its CPU time) and the CPU time of the model runs and of the whole bench as the bench counts them itself (spice_cpu_s plus model_cpu_s). Each column is one ``signoff sim signoff/bustle_delta.toml model --corner CORNER`` run. The tt run had no other simulation of ours beside it, the ss run shared the machine with a second model bench and the ff run with the model sweep, and other projects' simulations ran throughout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - tt
+     - ss
+     - ff
+   * - slope deck
+     - 15.2
+     - 14.7
+     - 13.6
+   * - short step deck
+     - 10.4
+     - 12.0
+     - 11.6
+   * - comparator deck
+     - 28.7
+     - 48.8
+     - 36.6
+   * - commutator deck
+     - 5.1
+     - 9.1
+     - 8.0
+   * - comparator noise deck
+     - 5.2
+     - 8.1
+     - 6.5
+   * - gain probe
+     - 2.1
+     - 3.6
+     - 3.1
+   * - tracking deck, transistors
+     - 177
+     - 243
+     - 232
+   * - model, tracking stimulus and 65 us for SNDR
+     - 14.4
+     - 15.4
+     - 16.4
+   * - whole bench
+     - 258
+     - 354
+     - 327
+
+The bench adds about 940 s of CPU time over the three corners, about 70 percent of it in the transistor tracking run, which must match the tracking bench's deck to be a fair reference. Each corner is one serial job of 4 to 6 minutes. CI has not been rerun with the bench, so its effect on CI's wall time is not measured yet.
+
+The first noise deck found the trip points with DC sweeps, and it took 212 s at tt: under the HSPICE compatibility that signoff sets, ngspice restarted every sweep point with gmin stepping. The deck now bisects with single operating points and takes 5 to 8 s.
+
+The circuit fault dac_source_width rebuilds the commutator layout (about 3 s) and reruns the slope bench at three corners, about 45 s of CPU time.

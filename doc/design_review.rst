@@ -16,7 +16,7 @@ The plan was read by reviewers who had no part in it, with only the specificatio
      - Each DAC reversal returns current through Cc and the 1 kOhm sources, so the node steps towards the far threshold. With 1 pF and 12 uA the loop's own window shrank to about 30 mV and a model that knew only slopes, thresholds, g and td would miss the transistor event count by 20 to 35 percent.
      - high
      - Cc is 0.5 pF and I is 5.75 uA, so the step is about 8 mV. The step is measured through the real sources and carried as a model parameter.
-     - slope bench (delta_mv), tracking bench (delta_mv); the model comparison is not built yet
+     - slope bench (delta_mv), tracking bench (delta_mv), model bench (agreement_pct)
    * - 2
      - A PTAT DAC current spans 0.68 to 1.52 of typical over the corners, so the self-test oscillation exceeds 100 MHz at ff, more so with a resistive test short.
      - high

@@ -47,8 +47,12 @@ Figures of the converter with the drawn commutator extracted (capacitance only) 
 | events in the last 0.5 us of a start, fewest of the four starts | 41 | 32 | 52 | at least 1 | startup |
 | wake-up, full-scale input, latest of the five starts | 3.00 us | 3.00 us | 3.00 us | at most 2 us | wakeup |
 | commutator latch to current crossover, worst direction, extracted | 0.35 ns | 0.51 ns | 0.27 ns | at most 0.6 ns | commutator (signoff/commutator.toml) |
+| SNDR of the model, 500 kHz at -1 dBFS, 0.2 to 2 MHz band | 64.4 dB | 64.5 dB | 64.9 dB | at least 30 dB | model, `signoff sim` |
+| event count, model against transistors, tracking stimulus | 0.53 % (189 / 190) | 1.47 % (138 / 136) | 1.61 % (245 / 249) | at most 5 % | model, `signoff sim` |
 
 Power at tt is over the 250 uW stretch row (the first cut drew 234 uW); the feed-forward bias of the DAC sources alone added about 14 uW (doc/design_notes.rst, Frontend). The wake-up figure reads the end of each run, because the first-cut comparator's steady-state error (95 to 103 mV) already exceeds the 75 mV limit that wake-up is measured against. Read from the waveforms, the node is back within 1.3 us of the supply or en at every start (doc/design_notes.rst, Frontend). The comparator is the block that the tracking, loop delay, window and wake-up rows wait on, and the redesign attempts so far are recorded in doc/design_notes.rst (Comparator). The rows that are not met yet, and the parts of the specification that are not built yet, are listed with their reasons in signoff/pending, which CI prints.
+
+The two model rows are not from that CI run. Each comes from one `signoff sim signoff/bustle_delta.toml model --corner CORNER` run a corner, made while the model bench was added. A real-number SystemVerilog model (model/) takes its DAC slopes, thresholds, coupling gain, reversal steps, loop delay and an estimate of the comparators' noise from short block decks at the same corner. The model bench runs it and the transistors on the tracking stimulus and compares their event counts, then runs the model alone at 500 kHz and -1 dBFS. model/sndr.py rebuilds the feedback from the event times, windows it and gives SNDR in the 0.2 to 2 MHz band against the input. SNDR is about 64 dB at every corner, set by the comparator noise estimate. The design note Real-number model describes the model, how each parameter is measured and what was not run, with SNDR against input level and frequency at tt.
 
 ![error node and events at tt](doc/tracking_tt.png)
 
@@ -80,6 +84,8 @@ Two commands:
 - `make sim` sets up build/venv from requirements.txt, draws the commutator, runs the tracking bench at tt and writes build/tracking.png. It runs on to the plot whether or not a row is met.
 - `make check` builds the controller for ngspice's d_cosim and the layouts, runs the measurement tests (pytest) and runs `signoff run` on every configuration in signoff/. It gives the verdict.
 
+`make model-sweep` runs the model bench at tt, then the model alone for SNDR against input level and frequency and for the time step check, and rewrites the tables and plot of the model note in doc/. It runs outside CI.
+
 `make crossed` runs the short benches at four corners that the sign-off corners do not reach (slow transistors hot, fast transistors cold, and the passives crossed against the transistors), outside CI.
 
 CI runs `.ci/run`, which installs the Debian packages make and python3-venv, runs `make check` and prints signoff/pending.
@@ -94,8 +100,9 @@ The project needs `signoff`, the sign-off command of this machine, together with
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the core that joins them |
 | layout/ | Magic scripts of the drawn blocks (the commutator), built into build/layout/ |
-| benches/ | ngspice decks, the gain probe and the script that runs it ahead of the tracking, wakeup and window decks (probe_first.py), the event measurements (events.py) and the plot script |
+| benches/ | ngspice decks, the gain probe and the script that runs it ahead of the tracking, wakeup and window decks (probe_first.py), the event measurements (events.py), the model bench (model_bench.py) and the plot script |
 | rtl/ | the self-test controller |
+| model/ | the real-number model, its testbench, the SNDR script and the model sweep |
 | signoff/ | the configurations (the converter and the drawn commutator), the locked limits, the pending list, and the crossed-corner configuration in signoff/crossed/ |
 | tests/ | pytest tests of the measurements with their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | design review, design notes, CPU times, the tracking plot and the commutator's layout |
+| doc/ | design review, design notes, the model note with its sweeps, CPU times, the tracking plot and the commutator's layout |
