@@ -20,8 +20,10 @@ MODEL_SOURCES = ("model/bustle_delta_model.sv", "model/bustle_delta_model_tb.sv"
 TESTBENCH = "bustle_delta_model_tb"
 STEP_NS = 0.05
 
-# The tracking deck's stimulus (benches/tracking.sp): 0.2 V a side from 200 ns.
+# The tracking deck's stimulus, 0.2 V a side from 200 ns, and the deck lines that set it
 TRACKING_SINE = {"AMPLITUDE": 400.0, "FREQUENCY": 2.0e6, "SINE_START": 200.0}
+TRACKING_LINES = (".param fin = 2meg", ".param tsine = 200n", "vsp sp 0 sin({cm} 0.2 {fin} {tsine})",
+                  "vsn sn 0 sin({cm} -0.2 {fin} {tsine})")
 
 # Full scale is 800 mV peak-to-peak differential, and SNDR is read at 500 kHz and -1 dBFS.
 FULL_SCALE_MV = 400.0
@@ -221,6 +223,14 @@ def transistor_events(path):
     return count, start * 1e9, stop * 1e9
 
 
+def check_tracking_deck(text):
+    """The model copies the tracking deck's stimulus, so a deck that sets another one must fail."""
+    lines = {line.strip() for line in text.splitlines()}
+    missing = [line for line in TRACKING_LINES if line not in lines]
+    if missing:
+        raise events.MeasureError(f"the tracking deck no longer holds {missing[0]!r}; the model's stimulus must follow it")
+
+
 def agreement_pct(model_count, transistor_count):
     if transistor_count <= 0:
         raise events.MeasureError("no transistor events to compare with")
@@ -251,6 +261,7 @@ def main():
             events.report(name, parameters[key])
 
         # TRACKING, TRANSISTORS AND MODEL
+        check_tracking_deck((ROOT / "benches/tracking.sp").read_text())
         gain = events.probe_gain(runner.spice("benches/gain_probe.sp"))
         runner.spice("benches/tracking.sp", [f".param probe_gain = {gain:.10g}"])
         transistors, start, stop = transistor_events(str(runner.folder / "tracking.txt"))

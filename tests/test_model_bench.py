@@ -185,6 +185,16 @@ def test_bench_outside_signoff_fails(monkeypatch):
     assert model_bench.main() == 1
 
 
+def test_tracking_deck_stimulus_is_the_model_stimulus():
+    with open(os.path.join(os.path.dirname(__file__), "..", "benches", "tracking.sp")) as handle:
+        text = handle.read()
+    model_bench.check_tracking_deck(text)
+    with pytest.raises(events.MeasureError):
+        model_bench.check_tracking_deck(text.replace(".param fin = 2meg", ".param fin = 1meg"))
+    with pytest.raises(events.MeasureError):
+        model_bench.check_tracking_deck(text.replace("sin({cm} -0.2", "sin({cm} -0.3"))
+
+
 # SWEEP SCRIPT
 
 def test_sweep_without_a_bench_log_fails(tmp_path):
@@ -201,3 +211,4 @@ def test_sweep_table_is_a_list_table():
     lines = sweep.table("Title", ["a", "b"], [["1", "2"]])
     assert lines[:5] == ["Title", "~~~~~", "", ".. list-table::", "   :header-rows: 1"]
     assert lines[6:] == ["   * - a", "     - b", "   * - 1", "     - 2", ""]
+
