@@ -41,7 +41,7 @@ We run the flow's ``finish`` and ``drc`` targets with flow/config.mk. The settin
      - copy of the platform deck with threads(1)
      - KLayout's DRC runs on one thread here
 
-After the flow, OpenROAD reads the final database, the flow's extracted parasitics and flow/selftest.sdc once for each corner, with that corner's Liberty alone loaded (flow/timing.tcl). The derate is set again there (0.95 early, 1.05 late, on cells and nets), recovery and removal checks are on, and the session reports the worst setup and hold paths, slew, capacitance, fanout and pulse-width violators, nets that have pins but no wire, and any unclocked, unconstrained or looped path. The script reads these reports and fails on an unknown time unit, a slack whose sign disagrees with its verdict, a missing section or an empty path report.
+After the flow, OpenROAD reads the final database, the flow's extracted parasitics and flow/selftest.sdc once for each corner, with that corner's Liberty alone loaded (flow/timing.tcl). The derate is set again there (0.95 early, 1.05 late, on cells and nets), recovery and removal checks are on, and the run reports the worst setup and hold paths, slew, capacitance, fanout and pulse-width violators, nets that have pins but no wire, and any unclocked, unconstrained or looped path. The script reads these reports and fails on an unknown time unit, a slack whose sign disagrees with its verdict, a missing section or an empty path report.
 
 The violations figure is the sum of:
 
@@ -111,7 +111,7 @@ The figures come from ``signoff sim signoff/bustle_delta.toml flow`` on a fresh 
      - 0.156
      - at least 0
 
-Every count of violations is 0. The worst setup path is the inc-domain counter (events), and the worst hold path is the window_sync pair at the fast corner. The flow's own final report, with both corners loaded in one session, gives 3.719 ns and 0.154 ns.
+Every count of violations is 0. The worst setup path is the inc-domain counter (events), and the worst hold path is the window_sync pair at the fast corner. The flow's own final report, with both corners loaded in one OpenROAD run, gives 3.719 ns and 0.154 ns.
 
 The run took 217 s of CPU time (user and system time of every process that the script started) and 2 min 57 s of wall time. Detailed routing took 46 s and global routing 26 s of it.
 

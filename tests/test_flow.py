@@ -87,7 +87,7 @@ def test_missing_report_fails():
 
 
 @pytest.mark.parametrize("old, new", [
-    ("== end\n", ""),                                        # session died before the end
+    ("== end\n", ""),                                        # OpenROAD died before the end
     (" time 1ns", " time 1fs"),                              # unknown unit
     ("3.719   slack (MET)", "-3.719   slack (MET)"),         # sign against the verdict
     ("0.639   slack (MET)", "0.639   slack (VIOLATED)"),

@@ -83,8 +83,14 @@ The receiver knows the DAC slopes S_up and S_down (input-referred), the reversal
 
 ## Plots
 
+The tracking and wake-up plots are drawn by benches/plot_tracking.py and benches/plot_wakeup.py, and the spectrum by model/plot_spectrum.py, from the run named under the electrical characteristics. The SNDR sweep is drawn by model/sweep.py (`make model-sweep`), and doc/model.rst names its run.
+
 ![error node and events at tt, full-scale 2 MHz input](tracking_tt.png)
 
 ![wake-up at tt after a supply ramp of 0.1 us](wakeup_tt.png)
+
+![spectrum of the model's rebuilt feedback at tt, 500 kHz at -1 dBFS, band edges dashed](model_spectrum_tt.png)
+
+![SNDR of the model at tt against input level and frequency](model_sweep.png)
 
 ![drawn commutator](commutator_layout.png)
