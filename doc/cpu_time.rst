@@ -134,7 +134,7 @@ The figures below are from ``signoff sim signoff/bustle_delta.toml BENCH --corne
 
 The tracking error moved by 0.46 percent, and most of that is the solver's step sequence, which changes once the probe's edges no longer share it. The same tracking deck after the change with a 40 ps maximum step in place of 50 ps read 94.77 mV (a run not committed). Every wake-up start still reads the end of its run, for the reason given in the README. The slope bench already simulates the probe alone and is unchanged.
 
-Scaled by these ratios, the set in the table above would fall from about 15,400 s to about 9,800 s of CPU time. CI has not been rerun with the change, so its wall time is not measured yet.
+Scaled by these ratios, the set in the table above would fall from about 15,400 s to about 9,800 s of CPU time.
 
 Model bench
 -----------
@@ -185,8 +185,13 @@ The model bench runs seven ngspice decks and two model runs in Icarus at each co
      - 354
      - 327
 
-The bench adds about 940 s of CPU time over the three corners, about 70 percent of it in the transistor tracking run, which must match the tracking bench's deck to be a fair reference. Each corner is one serial job of 4 to 6 minutes. CI has not been rerun with the bench, so its effect on CI's wall time is not measured yet.
+The bench adds about 940 s of CPU time over the three corners, about 70 percent of it in the transistor tracking run, which must match the tracking bench's deck to be a fair reference. Each corner is one serial job of 4 to 6 minutes. The CI run below includes it.
 
 The first noise deck found the trip points with DC sweeps, and it took 212 s at tt: under the HSPICE compatibility that signoff sets, ngspice restarted every sweep point with gmin stepping. The deck now bisects with single operating points and takes 5 to 8 s.
 
 The circuit fault dac_source_width rebuilds the commutator layout (about 3 s) and reruns the slope bench at three corners, about 45 s of CPU time.
+
+Whole CI
+--------
+
+One ``.ci/run`` on a fresh clone of commit 7fe4cfc, with an empty HOME and nothing beside the clone, took 29 min 47 s of wall time and 205 min of user CPU time (the ``time`` of the whole script). It ran every bench above with the gain probe run first, the model bench, the logic and flow benches, three circuit and logic faults and the commutator's configuration with its layout fault. No other simulation of ours ran beside it. An earlier run of commit 6cab96d, before the model, logic and flow benches, took 32 min 51 s while comparator candidates were simulated beside it.

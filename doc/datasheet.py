@@ -53,6 +53,18 @@ CONTROLLER = [
 ]
 
 
+# Netlists that the values table does not name in the datasheet's own terms
+SOURCES = {
+    "sndr": "model, parameters from the schematic",
+    "model_agreement": "model against the schematic",
+    "logic_bench": "RTL in Icarus",
+    "logic_reset": "RTL in Icarus",
+    "flow_violations": "routed layout",
+    "flow_setup_slack": "routed layout",
+    "flow_hold_slack": "routed layout",
+}
+
+
 class DatasheetError(Exception):
     pass
 
@@ -126,7 +138,7 @@ def table(rows, values, limits):
         entries = values[row]
         least, typ, greatest = summary(entries)
         units = {unit for _, _, unit, _ in entries}
-        sources = sorted({netlist for _, _, _, netlist in entries})
+        sources = [SOURCES[row]] if row in SOURCES else sorted({netlist for _, _, _, netlist in entries})
         lines.append(f"| {parameter} | {condition} | {least} | {typ} | {greatest} | {limit} | {'/'.join(sorted(units))} | {', '.join(sources)} |")
     return "\n".join(lines)
 

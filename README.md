@@ -22,17 +22,17 @@ The datasheet is doc/datasheet.md.
 
 ## Results
 
-Figures of the converter with the drawn commutator extracted (capacitance only) and every other block on the schematic with estimated wire loads. Each figure comes from the bench named, run at the corner of its column by `signoff run` in one `.ci/run` on a fresh clone (the commit that added the comparator bench's gain calibration): tt is 1.8 V and 27 C, ss is 1.62 V and -20 C with high resistor and capacitor corners, ff is 1.98 V and 85 C with low ones. Every CI run writes its own table to build/signoff/bustle_delta/spec/table.md.
+Figures of the converter with the drawn commutator extracted (capacitance only) and every other block on the schematic with estimated wire loads. Each figure comes from the bench named, run at the corner of its column by `signoff run` in one `.ci/run` on a fresh clone of commit 7fe4cfc: tt is 1.8 V and 27 C, ss is 1.62 V and -20 C with high resistor and capacitor corners, ff is 1.98 V and 85 C with low ones. Every CI run writes its own table to build/signoff/bustle_delta/spec/table.md.
 
 | figure | tt | ss | ff | limit | bench |
 |---|---|---|---|---|---|
 | event faults, full-scale 2 MHz sine, five cycles | 0 of 190 events | 0 of 136 | 0 of 249 | 0 | tracking |
-| error node, input-referred, five cycles | 95.4 mV | 102.9 mV | 97.3 mV | at most 75 mV | tracking |
+| error node, input-referred, five cycles | 95.0 mV | 102.7 mV | 97.3 mV | at most 75 mV | tracking |
 | power, full-scale 2 MHz sine | 256 uW | | | at most 350 uW at tt | tracking |
 | reversal step at the IF pins, 1 kOhm sources | 8.9 mV | 8.0 mV | 10.2 mV | | tracking |
 | coupling gain g | 0.750 | 0.776 | 0.726 | | slope |
 | DAC slope, input-referred, smaller of up and down | 11.9 mV/ns | 9.19 mV/ns | 15.9 mV/ns | at least 7.5 mV/ns | slope |
-| static window, mean plus and minus 3 sigma of 30 samples | 27.2 to 69.4 mV | 26.7 to 69.4 mV | 26.9 to 69.3 mV | 35 to 65 mV at 3 sigma | window |
+| static window, mean plus and minus 3 sigma of 30 samples | 27.2 to 69.3 mV | 26.9 to 68.9 mV | 26.8 to 69.3 mV | 35 to 65 mV at 3 sigma | window |
 | loop delay, worst of idle and full-scale events | 4.74 ns | 6.30 ns | 3.76 ns | at most 3 ns, extracted | loopdelay |
 | loop delay, idle loop only | 4.37 ns | 5.57 ns | 3.59 ns | | loopdelay |
 | comparator output to DAC reversal, worst event | 0.35 ns | 0.52 ns | 0.27 ns | 0.5 ns budget | loopdelay |
@@ -50,18 +50,18 @@ Figures of the converter with the drawn commutator extracted (capacitance only) 
 | wake-up, full-scale input, latest of the five starts | 3.00 us | 3.00 us | 3.00 us | at most 2 us | wakeup |
 | commutator latch to current crossover, worst direction, extracted | 0.35 ns | 0.51 ns | 0.27 ns | at most 0.6 ns | commutator (signoff/commutator.toml) |
 | self-test controller after the OpenROAD flow: violations, setup / hold slack with a 5 % derate | | 0, 3.72 / 0.639 ns | 0, 8.12 / 0.156 ns | 0, at least 0 | flow |
-| SNDR of the model, 500 kHz at -1 dBFS, 0.2 to 2 MHz band | 64.4 dB | 64.5 dB | 64.9 dB | at least 30 dB | model, `signoff sim` |
-| event count, model against transistors, tracking stimulus | 0.53 % (189 / 190) | 1.47 % (138 / 136) | 1.61 % (245 / 249) | at most 5 % | model, `signoff sim` |
+| SNDR of the model, 500 kHz at -1 dBFS, 0.2 to 2 MHz band | 64.4 dB | 64.5 dB | 64.9 dB | at least 30 dB | model |
+| event count, model against transistors, tracking stimulus | 0.53 % (189 / 190) | 1.47 % (138 / 136) | 1.61 % (245 / 249) | at most 5 % | model |
 
 Power at tt is over the 250 uW stretch row (the first cut drew 234 uW); the feed-forward bias of the DAC sources alone added about 14 uW (doc/design_notes.rst, Frontend). The wake-up figure reads the end of each run, because the first-cut comparator's steady-state error (95 to 103 mV) already exceeds the 75 mV limit that wake-up is measured against. Read from the waveforms, the node is back within 1.3 us of the supply or en at every start (doc/design_notes.rst, Frontend). The comparator is the block that the tracking, loop delay, window and wake-up rows wait on, and the redesign attempts so far are recorded in doc/design_notes.rst (Comparator). The rows that are not met yet, and the parts of the specification that are not built yet, are listed with their reasons in signoff/pending, which CI prints.
 
-The two model rows are not from that CI run. Each comes from one `signoff sim signoff/bustle_delta.toml model --corner CORNER` run a corner, made while the model bench was added. A real-number SystemVerilog model (model/) takes its DAC slopes, thresholds, coupling gain, reversal steps, loop delay and an estimate of the comparators' noise from short block decks at the same corner. The model bench runs it and the transistors on the tracking stimulus and compares their event counts, then runs the model alone at 500 kHz and -1 dBFS. model/sndr.py rebuilds the feedback from the event times, windows it and gives SNDR in the 0.2 to 2 MHz band against the input. SNDR is about 64 dB at every corner, set by the comparator noise estimate. The design note Real-number model describes the model, how each parameter is measured and what was not run, with SNDR against input level and frequency at tt.
+The two model rows come from the model, and the flow row from the routed layout of the controller, in the same CI run. The flow's columns are its slow and fast libraries (ss_n40C_1v60 and ff_n40C_1v95), which the CI run prints as their worst (0 violations, 3.72 ns setup and 0.156 ns hold slack); the per-library figures are from the flow bench run named in doc/flow.rst. A real-number SystemVerilog model (model/) takes its DAC slopes, thresholds, coupling gain, reversal steps, loop delay and an estimate of the comparators' noise from short block decks at the same corner. The model bench runs it and the transistors on the tracking stimulus and compares their event counts, then runs the model alone at 500 kHz and -1 dBFS. model/sndr.py rebuilds the feedback from the event times, windows it and gives SNDR in the 0.2 to 2 MHz band against the input. SNDR is about 64 dB at every corner, set by the comparator noise estimate. The design note Real-number model describes the model, how each parameter is measured and what was not run, with SNDR against input level and frequency at tt.
 
 ![error node and events at tt](doc/tracking_tt.png)
 
-The plot is drawn by benches/plot_tracking.py from the tracking run at tt of that CI run; `make sim` draws the same plot into build/tracking.png.
+The plot is drawn by benches/plot_tracking.py from the tracking run at tt of that CI run, and the datasheet's plots come from the same run; `make sim` draws the same plot into build/tracking.png.
 
-The self-test controller has a self-checking testbench in Icarus around the real-number model (benches/selftest_tb.sv, run by the logic bench or by `make logic`). It runs the model's self-oscillation at about 30, 55 and 95 MHz and at 225 MHz for a saturating count, checks count against 1.6 us times the frequency that it measures from the inc edges and pass at both limit edges, and adds reset tests that fail on any unknown output. With test held high from power-up, which the datasheet's power-up rule excludes, the controller stays unknown until test first falls. The figures are from `signoff sim signoff/bustle_delta.toml logic` on the commit that added the testbench (doc/selftest.rst lists the cases).
+The self-test controller has a self-checking testbench in Icarus around the real-number model (benches/selftest_tb.sv, run by the logic bench or by `make logic`). It runs the model's self-oscillation at about 30, 55 and 95 MHz and at 225 MHz for a saturating count, checks count against 1.6 us times the frequency that it measures from the inc edges and pass at both limit edges, and adds reset tests that fail on any unknown output. With test held high from power-up, which the datasheet's power-up rule excludes, the controller stays unknown until test first falls. The figures are from the same CI run, and doc/selftest.rst lists the cases.
 
 | figure | value | limit | bench |
 |---|---|---|---|

@@ -52,7 +52,7 @@ The core is the subcircuit `bustle_delta` in cells/bustle_delta.spice, with an x
 
 ## Electrical characteristics
 
-The figures are from one .ci/run on a fresh clone of commit 6cab96d, at three corners: tt (1.8 V, 27 C), ss (1.62 V, -20 C, high resistor and capacitor corners) and ff (1.98 V, 85 C, low resistor and capacitor corners). Min and max are the least and greatest figure over the corners and, where a bench runs several starts or mismatch samples, over those too. Typ is the figure at tt. The source column gives the netlist that signoff judged. The loop benches run every block on its schematic with estimated wire loads, except the commutator, which they simulate extracted from its drawn layout (capacitance only). SNDR and the model's agreement come from the real-number model with parameters from block runs at the same corner. The model's comparator noise is an estimate from a .noise run, because ngspice's devices are silent in transient. Rows marked "goal" are design targets that gate nothing.
+The figures are from one .ci/run on a fresh clone of commit 7fe4cfc, at three corners: tt (1.8 V, 27 C), ss (1.62 V, -20 C, high resistor and capacitor corners) and ff (1.98 V, 85 C, low resistor and capacitor corners). Min and max are the least and greatest figure over the corners and, where a bench runs several starts or mismatch samples, over those too. Typ is the figure at tt. The source column says whether a figure comes from a netlist that signoff judged (the schematic, with the drawn commutator extracted in the loop benches), from the model, from the RTL or from the routed layout. The loop benches run every block on its schematic with estimated wire loads, except the commutator, which they simulate extracted from its drawn layout (capacitance only), so their figures are marked schematic although the commutator in them is extracted. SNDR and the model's agreement come from the real-number model with parameters from block runs at the same corner. The model's comparator noise is an estimate from a .noise run, because ngspice's devices are silent in transient. Rows marked "goal" are design targets that gate nothing.
 
 | parameter | condition | min | typ | max | limit | unit | source |
 |---|---|---|---|---|---|---|---|
@@ -80,8 +80,8 @@ The figures are from one .ci/run on a fresh clone of commit 6cab96d, at three co
 | self-test count error against 1.6 us times f | pins driven | 0.0714 | 0.721 | 0.721 | at most 1 | counts | schematic |
 | test-mode frequency, pins open against driven |  | 0.00106 | 0.00106 | 0.108 | at most 5 | % | schematic |
 | input short resistance | 0.9 V common mode | 146 | 146 | 166 | at most 200 (goal) | ohm | schematic |
-| SNDR, 0.2 to 2 MHz band | 500 kHz, -1 dBFS | | | | at least 30 | | not measured in this run |
-| event count, model against transistors | tracking stimulus | | | | at most 5 | | not measured in this run |
+| SNDR, 0.2 to 2 MHz band | 500 kHz, -1 dBFS | 64.4 | 64.4 | 64.9 | at least 30 | dB | model, parameters from the schematic |
+| event count, model against transistors | tracking stimulus | 0.526 | 0.526 | 1.61 | at most 5 | % | model against the schematic |
 
 A figure outside its limit is listed with its reason in signoff/pending. The comparator does not yet meet its delay and offset targets, which is why the tracking error, the loop delay, the window and the wake-up time miss. The design notes (doc/design_notes.rst, Comparator) record each attempt.
 
@@ -89,11 +89,11 @@ A figure outside its limit is listed with its reason in signoff/pending. The com
 
 | parameter | condition | min | typ | max | limit | unit | source |
 |---|---|---|---|---|---|---|---|
-| self-checking bench failures | Icarus, model in test mode | | | | at most 0 | | not measured in this run |
-| unknown outputs in the reset tests | Icarus | | | | at most 0 | | not measured in this run |
-| routing and design-rule violations | stock flow, sky130hd | | | | at most 0 | | not measured in this run |
-| worst setup slack | slow and fast corners, 5 percent derate | | | | at least 0 | | not measured in this run |
-| worst hold slack | slow and fast corners, 5 percent derate | | | | at least 0 | | not measured in this run |
+| self-checking bench failures | Icarus, model in test mode | 0 | 0 | 0 | at most 0 | failures | RTL in Icarus |
+| unknown outputs in the reset tests | Icarus | 0 | 0 | 0 | at most 0 | outputs | RTL in Icarus |
+| routing and design-rule violations | stock flow, sky130hd | 0 | 0 | 0 | at most 0 | violations | routed layout |
+| worst setup slack | slow and fast corners, 5 percent derate | 3.72 | 3.72 | 3.72 | at least 0 | ns | routed layout |
+| worst hold slack | slow and fast corners, 5 percent derate | 0.156 | 0.156 | 0.156 | at least 0 | ns | routed layout |
 
 ## Timing
 
@@ -116,8 +116,14 @@ The receiver knows the DAC slopes S_up and S_down (input-referred), the reversal
 
 ## Plots
 
+The tracking and wake-up plots are drawn by benches/plot_tracking.py and benches/plot_wakeup.py, and the spectrum by model/plot_spectrum.py, from the run named under the electrical characteristics. The SNDR sweep is drawn by model/sweep.py (`make model-sweep`), and doc/model.rst names its run.
+
 ![error node and events at tt, full-scale 2 MHz input](tracking_tt.png)
 
 ![wake-up at tt after a supply ramp of 0.1 us](wakeup_tt.png)
+
+![spectrum of the model's rebuilt feedback at tt, 500 kHz at -1 dBFS, band edges dashed](model_spectrum_tt.png)
+
+![SNDR of the model at tt against input level and frequency](model_sweep.png)
 
 ![drawn commutator](commutator_layout.png)
