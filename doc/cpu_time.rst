@@ -194,4 +194,4 @@ The circuit fault dac_source_width rebuilds the commutator layout (about 3 s) an
 Whole CI
 --------
 
-One ``.ci/run`` on a fresh clone of commit 7fe4cfc, with an empty HOME and nothing beside the clone, took 29 min 47 s of wall time and 205 min of user CPU time (the ``time`` of the whole script). It ran every bench above with the gain probe run first, the model bench, the logic and flow benches, three circuit and logic faults and the commutator's configuration with its layout fault. No other simulation of ours ran beside it. An earlier run of commit 6cab96d, before the model, logic and flow benches, took 32 min 51 s while comparator candidates were simulated beside it.
+One ``.ci/run`` on a fresh clone of commit 7fe4cfc, with an empty HOME and nothing beside the clone, took 29 min 47 s of wall time and 205 min of user CPU time (the ``time`` of the whole script). It ran every bench above with the gain probe run first, the model bench, the logic and flow benches, three circuit and logic faults and the commutator's configuration with its layout fault. No other simulation of ours ran beside it. A second run, of commit d12fd28 (the pending list's figures on top), took 32 min 34 s with the same figures, so CI now sits at or just over the 30 minutes it aims at. An earlier run of commit 6cab96d, before the model, logic and flow benches, took 32 min 51 s while comparator candidates were simulated beside it.
