@@ -66,18 +66,29 @@ def log_errors(text):
     return [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
 
 
+def figure(log, name):
+    """The number a deck printed once as 'name = number'."""
+    values = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S*)\s*$", log)
+    if len(values) != 1:
+        raise MeasureError(f"{name} printed {len(values)} times, once expected")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise MeasureError(f"{name} reads {values[0]!r}")
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    return value
+
+
 def probe_gain(text):
     """Coupling gain from the log of the gain probe deck, which prints it once as 'gain = number'."""
     errors = log_errors(text)
     if errors:
         raise MeasureError(f"gain probe: {errors[0]}")
-    values = re.findall(r"(?m)^\s*gain\s*=\s*(\S*)\s*$", text)
-    if len(values) != 1:
-        raise MeasureError(f"gain probe: gain printed {len(values)} times, once expected")
     try:
-        gain = float(values[0])
-    except ValueError:
-        raise MeasureError(f"gain probe: gain reads {values[0]!r}")
+        gain = figure(text, "gain")
+    except MeasureError as error:
+        raise MeasureError(f"gain probe: {error}")
     if not 0.3 < gain < 1.0:
         raise MeasureError(f"gain probe: coupling gain {gain:g} is outside 0.3 to 1")
     return gain

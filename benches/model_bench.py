@@ -92,18 +92,7 @@ def is_cell_include(line):
 
 # LOG FIGURES
 
-def figure(log, name):
-    """The number a deck printed once as 'name = number'."""
-    values = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S*)\s*$", log)
-    if len(values) != 1:
-        raise events.MeasureError(f"{name} printed {len(values)} times, once expected")
-    try:
-        value = float(values[0])
-    except ValueError:
-        raise events.MeasureError(f"{name} reads {values[0]!r}")
-    if not math.isfinite(value):
-        raise events.MeasureError(f"{name} is not finite")
-    return value
+figure = events.figure
 
 
 def node_slopes(log):
