@@ -625,3 +625,18 @@ We ran the short benches once at four crossings that the specification's ranges 
      - 0.5 mV budget
 
 One bench failed at these crossings, none of the blocks. The comparator bench drove its node through a fixed coupling-gain estimate of 0.8, and at the fast cold crossing and the fast transistors with high passives the 3.1 mV/ns ramp landed at 2.94 mV/ns, outside the bench's own 5 percent check, so the run gave no figure. The bench now measures its node's gain in a first short transient and rescales its sources, and every crossing then measures. The comparator keeps its first-cut delays here as at the sign-off corners. Note that slow transistors with low resistors give the largest DAC slope met so far (17.1 mV/ns, against 15.9 at the fast sign-off corner), because the bias current follows the resistor. The self-test oscillation at that crossing is the one to watch against 100 MHz once the comparator is faster.
+
+Controller flow and benches
+---------------------------
+
+Output bound on short_if
+   The first constraints gave a setup slack of -10.95 ns, because a max-delay to short_if was counted on top of an output delay on the same port. short_if now has the bound alone, since it drives the input gates and not the tester (flow bench, doc/flow.rst).
+
+Pulse width of inc unchecked
+   With the clock-domain crossings named by clock, OpenSTA's pulse-width report came out empty, so the 1 ns inc pulse went unchecked. The crossings are now named by register pins, and the width check passes with 0.621 ns of slack (flow bench).
+
+Noise deck run time
+   The first comparator noise deck found the trip points with DC sweeps and took 212 s at tt, because every sweep point restarted from scratch under the simulator settings in use. It now bisects with single operating points and takes 5 to 8 s (model bench, doc/cpu_time.rst).
+
+Slope fault too small
+   The first planted DAC fault halved the p-side source stack and left the slope at 7.64 mV/ns at ss, still above the 7.5 mV/ns row, so it was not caught. The fault now draws the triode device 4 um wide in place of 16 um, in the schematic and the layout script alike, and the slope row catches it at 6.18 mV/ns (scratch fault run of the model bench's commit).
