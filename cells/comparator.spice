@@ -10,46 +10,57 @@ xmtail21 tail2 ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.5
 xmtail22 tail2 ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias unit
 
 * PREAMPLIFIER
-* The threshold pair is two series strings of the signal unit in parallel, so its
-* gm tracks the signal pair at the same current.
-xmsp pos inp tails vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 20 fF per input
-xmsn neg inn tails vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 20 fF per input
-xmtn1a pos thn thn1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ signal unit in a 2x2 array, four times its area at the same W/L
-xmtn1b thn1 thn tailt vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ signal unit in a 2x2 array, four times its area at the same W/L
-xmtn2a pos thn thn2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ signal unit in a 2x2 array, four times its area at the same W/L
-xmtn2b thn2 thn tailt vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ signal unit in a 2x2 array, four times its area at the same W/L
-xmtp1a neg thp thp1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ signal unit in a 2x2 array, four times its area at the same W/L
-xmtp1b thp1 thp tailt vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ signal unit in a 2x2 array, four times its area at the same W/L
-xmtp2a neg thp thp2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ signal unit in a 2x2 array, four times its area at the same W/L
-xmtp2b thp2 thp tailt vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ signal unit in a 2x2 array, four times its area at the same W/L
-xrtop vdd top vss sky130_fd_pr__res_high_po w=0.69 l=45.8 $ drops the common mode into the second stage range
-xrpos top pos vss sky130_fd_pr__res_high_po w=0.69 l=40 $ about 19 kOhm, gain against bandwidth
-xrneg top neg vss sky130_fd_pr__res_high_po w=0.69 l=40 $ about 19 kOhm, gain against bandwidth
+* The threshold array on each side is a series string of two signal units in parallel with one
+* device of twice the signal length. Strings alone balance 0.6 to 1.0 mV low over the corners and
+* long devices alone 0.2 to 0.8 mV high, so the mix matches the signal pair's transconductance.
+xmsp dp inp tails vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16 um2 for offset
+xmsn dn inn tails vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16 um2 for offset
+xmtn1a dp thn thn1 vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ signal unit
+xmtn1b thn1 thn tailt vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ signal unit
+xmtn2 dp thn tailt vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ long device of the mix
+xmtp1a dn thp thp1 vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ signal unit
+xmtp1b thp1 thp tailt vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ signal unit
+xmtp2 dn thp tailt vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ long device of the mix
+xmcp pos top dp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode hides about 70 fF of pair drains from the load
+xmcn neg top dn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode hides about 70 fF of pair drains from the load
+xrtop vdd top vss sky130_fd_pr__res_high_po w=0.69 l=31 $ drops the common mode into the second stage range, biases the cascodes
+xrpos top pos vss sky130_fd_pr__res_high_po w=0.35 l=30 $ about 28 kOhm, gain near 3.4
+xrneg top neg vss sky130_fd_pr__res_high_po w=0.35 l=30 $ about 28 kOhm, gain near 3.4
 cpos pos vss 3f $ wire load estimate
 cneg neg vss 3f $ wire load estimate
 
 * SECOND STAGE
-xmap diode pos tail2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ offset divided by the preamplifier gain
-xman sense neg tail2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ offset divided by the preamplifier gain
-xmmd diode diode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror unit, wide for headroom at 1.62 V
-xmmo sense diode vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror unit
-xrbridge sense diode vss sky130_fd_pr__res_high_po w=0.35 l=90 $ carries no current at balance, limits the idle swing of sense
+* Both drains carry matched PMOS sources and shunt-feedback loads, so they sit at the same level
+* and the stage balances where the preamplifier does, at every corner.
+xmap left pos tail2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, offset divided by the preamplifier gain
+xman sense neg tail2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, offset divided by the preamplifier gain
+xmpref pgate ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias unit
+xmpdio pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+xmsl left pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit, half the tail
+xmsr sense pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit, half the tail
 csense sense vss 2f $ wire load estimate
+cleft left vss 2f $ wire load estimate
 
-* GAIN STAGE
-* Each pull-up copy carries half the second stage tail at balance and is matched
-* by one sink unit, so the stage switches where sense equals diode at every corner.
-xmgain1 rise sense vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the mirror unit
-xmgain2 rise sense vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the mirror unit
-xmsink1 rise ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias unit, one per pull-up copy
-xmsink2 rise ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias unit, one per pull-up copy
+* SHUNT-FEEDBACK STAGES
+* The feedback resistor is twice the load, so a node error of either sign keeps rise on its own
+* side of the copy stage's threshold instead of reversing it.
+xmt rise sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 9 uA at its balance
+xrtl vdd rise vss sky130_fd_pr__res_high_po w=0.35 l=95 $ about 86 kOhm
+xrtf rise sense vss sky130_fd_pr__res_high_po w=0.35 l=190 $ twice the load
 crise rise vss 2f $ wire load estimate
+* The left stage only holds the other drain at the same level, so it is a half-current replica.
+xmtd riseleft left vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the W/L of xmt
+xrtdl vdd riseleft vss sky130_fd_pr__res_high_po w=0.35 l=190 $ twice xrtl
+xrtdf riseleft left vss sky130_fd_pr__res_high_po w=0.35 l=380 $ twice xrtf
+criseleft riseleft vss 2f $ wire load estimate
+
+* COPY STAGE
+xmc fall rise vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xmt, trips at the balance level of rise
+xrcl vdd fall vss sky130_fd_pr__res_high_po w=0.35 l=95 $ copy of xrtl
+cfall fall vss 2f $ wire load estimate
 
 * OUTPUT
-xmfn fall rise vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ trips low, rise idles near ground
-xmfp fall rise vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trips low, rise idles near ground
 xmon out fall vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ latch input and wire
 xmop out fall vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ latch input and wire
-cfall fall vss 2f $ wire load estimate
 cout out vss 3f $ wire load estimate
 .ends
