@@ -214,6 +214,26 @@ Symmetric second stage
 
    A fourth lever is in the loop rather than the comparator, and it was worked out by hand only. The worst event at ss is the slowest approach, where the node moves at g (S - 5.03 mV/ns), only about 3 mV/ns with S at 9.2 mV/ns. S spans 9.2 to 15.9 mV/ns because the PTAT share of the DAC current and the MIM corner both fall at ss. A DAC current with a larger CTAT share would be higher when cold and lower when hot, so S would spread less over the sign-off corners, and the slowest approach at ss would be about 5 mV/ns at the node. Such a DAC current is lowest at ss and 85 C, a crossing that the slope row must then hold too.
 
+Latched second stage
+   Attempt 11 was a different topology: the attempt 10 preamplifier followed by a regenerative stage, an NMOS pair whose PMOS loads are each a diode in parallel with a cross-coupled device of twice its size, so the stage has hysteresis and switches by positive feedback. The pair device on the firing side was made twice as wide as the other, so that the flip should come where the preamplifier balances. A PMOS copy of the firing node into a current sink and one inverter gave the output. The figures come from a reduced deck that is not committed (the bias block and two comparators, the node driven by ideal sources, a 0.1 mV/ns ramp for the static fire and release points and ramps of 3.1 and 14 mV/ns, schematic).
+
+   - With pfet_01v8 loads the stage could not be biased. The PMOS devices need about 1.2 V of source-gate voltage at 9 uA, so the latch nodes sat at 0.62 V at tt with the pair's gates at 1.23 V, and the pair ran in triode. At ff the DC sweep of the comparator bench found no trip at all, because a bistable stage lets the sweep land in either state.
+   - With low-threshold PMOS loads (only as an experiment, since the specification names pfet_01v8) the stage fired 2.7, 0.9 and 8.6 mV before Vt at tt, ss and ff and released about 22 mV below it. The hold is lost once the off node falls far enough to turn its own load on, not at the current ratio the widths set, and that point moves with the corner.
+   - It was also slow: 5.5 / 7.6 / 3.1 ns at 3.1 mV/ns (tt / ss / ff). In the held state the off node sits near the supply, and it must slew about 0.6 V on the small difference of two currents before the regeneration starts.
+
+   Positive feedback strong enough to save time gives a hysteresis that moves the trip by millivolts at the node and swings a node far from its switching point, so it was dropped.
+
+Comparator output straight into the latch
+   The inverters between the last resistor-loaded stage and the commutator's NAND latch (the comparator's output inverter and the commutator's input inverter) were removed in a candidate, so that the active-low copy-stage output drove the latch directly. The loop delay at ss rose from 3.55 to 3.95 ns (loopdelay bench, schematic commutator, attempt 10g's comparator), because the NAND gate's larger input load slows the resistor-loaded node and its threshold sits lower in that node's swing. The inverters stay.
+
+Larger second pair
+   A second pair of 4 um2 (w=4 l=1) and load resistors of twice the width and length were tried on attempt 10g for the offset. The 3.1 mV/ns delay at ss rose from 3.10 to 3.72 ns (comparator bench, schematic), so the offset and the speed trade against each other within this current, and the candidate was dropped.
+
+Adopted comparator
+   Attempt 10g is the committed comparator. Its replica shunt-feedback stage, which only holds the second pair's other drain at the level of sense, now runs at half current (half the W/L, twice the resistances), and its reference is one bias unit into a series stack of four units, in place of five units into one, which saves 8 uA of the bias block's current. Vt follows the coupling gain of the larger input pair (g = 0.640 at tt, slope bench, schematic) to 15.99 mV.
+
+   On the schematic with the drawn commutator extracted, the comparator bench gives 2.32 / 3.07 / 1.91 ns at 3.1 mV/ns (tt / ss / ff), a trip within 0.5 mV of Vt and 57.6 uA a comparator at tt, and the tracking bench at tt gives 66.3 mV with no event fault. It still misses its delay budget and the loop delay row, which stand pending with the runs that give their figures.
+
 Cascode bias in the ib path
    A diode-connected nfet stacked on the bias diode gave the cascode gate voltage without extra current, but it raised ib_inc to 1.51 V at ss and left the bias block's PMOS output with 0.11 V. The cascode gates were tied to the load's common node instead, which keeps both the pairs and the cascodes saturated at ss and ff.
 
