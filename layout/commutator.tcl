@@ -14,29 +14,29 @@ proc rect {layer x1 y1 x2 y2} {
 # name type w l nf row drain gate source body. The nth device of row B stands in one column with
 # the nth device of row A, so the two devices of each gate share one gate stub.
 set devices {
-    setb_n       nfet 0.84 0.15 1 A setb       set        vss       vss
-    state_na     nfet 1.68 0.15 1 A state      setb       state_x   vss
-    state_nb     nfet 1.68 0.15 1 A state_x    stateb     vss       vss
-    stateb_nb    nfet 1.68 0.15 1 A stateb_x   state      vss       vss
-    stateb_na    nfet 1.68 0.15 1 A stateb     rstb       stateb_x  vss
-    rstb_n       nfet 0.84 0.15 1 A rstb       rst        vss       vss
-    state_buf_n  nfet 0.84 0.15 1 A state_buf  state      vss       vss
-    stateb_buf_n nfet 0.84 0.15 1 A stateb_buf stateb     vss       vss
     q_n          nfet 0.42 0.15 1 A q          state_buf  vss       vss
     gate_p_n     nfet 1.68 0.15 1 A gate_p     state_buf  vss       vss
+    state_buf_n  nfet 1.68 0.15 1 A state_buf  state      vss       vss
+    setb_n       nfet 1.68 0.15 1 A setb       set        vss       vss
+    state_na     nfet 1.68 0.15 1 A state      setb       state_x   vss
+    state_nb     nfet 1.68 0.15 1 A vss        stateb     state_x   vss
+    stateb_nb    nfet 1.68 0.15 1 A stateb_x   state      vss       vss
+    stateb_na    nfet 1.68 0.15 1 A stateb     rstb       stateb_x  vss
+    rstb_n       nfet 1.68 0.15 1 A rstb       rst        vss       vss
+    stateb_buf_n nfet 1.68 0.15 1 A stateb_buf stateb     vss       vss
     gate_n_n     nfet 1.68 0.15 1 A gate_n     stateb_buf vss       vss
     qb_n         nfet 0.42 0.15 1 A qb         stateb_buf vss       vss
 
-    setb_p       pfet 1.68 0.15 1 B setb       set        vdd       vdd
-    state_pa     pfet 1.68 0.15 1 B state      setb       vdd       vdd
-    state_pb     pfet 1.68 0.15 1 B state      stateb     vdd       vdd
-    stateb_pb    pfet 1.68 0.15 1 B stateb     state      vdd       vdd
-    stateb_pa    pfet 1.68 0.15 1 B stateb     rstb       vdd       vdd
-    rstb_p       pfet 1.68 0.15 1 B rstb       rst        vdd       vdd
-    state_buf_p  pfet 1.68 0.15 1 B state_buf  state      vdd       vdd
-    stateb_buf_p pfet 1.68 0.15 1 B stateb_buf stateb     vdd       vdd
     q_p          pfet 0.84 0.15 1 B q          state_buf  vdd       vdd
     gate_p_p     pfet 3.36 0.15 1 B gate_p     state_buf  vdd       vdd
+    state_buf_p  pfet 2.52 0.15 1 B state_buf  state      vdd       vdd
+    setb_p       pfet 1.68 0.15 1 B setb       set        vdd       vdd
+    state_pa     pfet 3.36 0.15 1 B state      setb       vdd       vdd
+    state_pb     pfet 0.84 0.15 1 B state      stateb     vdd       vdd
+    stateb_pb    pfet 0.84 0.15 1 B stateb     state      vdd       vdd
+    stateb_pa    pfet 3.36 0.15 1 B stateb     rstb       vdd       vdd
+    rstb_p       pfet 1.68 0.15 1 B rstb       rst        vdd       vdd
+    stateb_buf_p pfet 2.52 0.15 1 B stateb_buf stateb     vdd       vdd
     gate_n_p     pfet 3.36 0.15 1 B gate_n     stateb_buf vdd       vdd
     qb_p         pfet 0.84 0.15 1 B qb         stateb_buf vdd       vdd
 
@@ -71,16 +71,18 @@ set devices {
 
 # ROWS AND CHANNELS
 # Rows A and C share a band, row B sits above them and row D on top. Source and drain stubs
-# leave a row towards its own channel, gate stubs towards the other one.
+# leave a row towards its own channel, gate stubs towards the other one, and the logic outputs
+# go by straps.
 array set row_side    {A down B up C down D down}
 array set row_channel {A A0 B B1 C A0 D B1}
 array set row_gates   {A A1 B A1 C A1 D D1}
-set pitch 0.6
+set pitch 0.5
 set gap 0.7
+set logic_gap 0.35
 
 # Gate stubs reach A1 from both sides, so its lanes are fixed by hand: nets that share a lane
 # never overlap, which is checked below.
-set lanes(A1) {{set rst ib} {setb rstb vss} {state gate_p} {stateb} {state_buf gate_n} {stateb_buf}}
+set lanes(A1) {{q state rstb gate_n ib} {set rst stateb_buf gate_p} {state_buf setb stateb qb vss}}
 
 # In B1 the stubs of row B rise to the lower lanes and those of row D drop to the upper ones,
 # with vdd, the one net they share, between them.
@@ -88,12 +90,16 @@ set groups(A0) {{} {vss}}
 set groups(B1) {{} {vdd} {src_p_mid src_n_mid errp errn}}
 set groups(D1) {{}}
 
-# Every net used in more than one channel rises in metal3 beside the device named here.
-array set anchor {
-    setb setb_n  rstb rstb_n  state state_na  stateb stateb_na  state_buf state_buf_n
-    stateb_buf stateb_buf_n  q q_n  qb qb_n  gate_p gate_p_n  gate_n gate_n_n
-    errp sw_p  errn sw_n  ib ref_casc  vss dummy_sw_1  vdd dummy_casc_3
+# The logic outputs leave their drains in metal3 straps that run straight to the channel named
+# here, so the NMOS and PMOS drains of a column meet without a detour through A0. gate_p crosses
+# the logic in B1, above the PMOS row, which keeps A1 to three lanes.
+array set straps {
+    setb A1  rstb A1  state A1  stateb A1  state_buf A1  stateb_buf A1
+    gate_p B1  gate_n A1  q A1  qb A1
 }
+
+# Every net used in more than one channel rises in metal3 beside the device named here.
+array set anchor {errp sw_p  errn sw_n  ib ref_casc  vss dummy_sw_1  vdd dummy_casc_3  gate_p dummy_sw_2}
 
 # DEVICE GEOMETRY
 # Offsets of the kit's generator for guard 1 with the gate contacts on one side only.
@@ -127,7 +133,7 @@ foreach name $logic {
     set width [expr {max($half($name), $half($other))}]
     set center($name) [expr {$x + $width}]
     set center($other) $center($name)
-    set x [expr {$center($name) + $width + $gap}]
+    set x [expr {$center($name) + $width + $logic_gap}]
 }
 set logic_right $x
 foreach row {C D} {
@@ -146,7 +152,13 @@ foreach {name type w l nf row drain gate source body} $devices {
     lassign [geometry $type $w $l $nf] finger half_x
     for {set k 0} {$k <= $nf} {incr k} {
         set net [expr {$k % 2 ? $drain : $source}]
-        lappend pins [list $net $row_channel($row) [expr {$center($name) + ($k - $nf / 2.0) * $finger}] $name strip]
+        set x [expr {$center($name) + ($k - $nf / 2.0) * $finger}]
+        if {[info exists straps($net)]} {
+            set strap_x [expr {$x + ($x > $center($name) ? 0.38 : -0.38)}]
+            lappend pins [list $net $straps($net) $strap_x $name strap $x]
+        } else {
+            lappend pins [list $net $row_channel($row) $x $name strip]
+        }
     }
     lappend pins [list $gate $row_gates($row) $center($name) $name gate]
     lappend pins [list $body $row_channel($row) [expr {$center($name) - $half_x + 0.085}] $name ring]
@@ -271,9 +283,9 @@ proc lane_count {channel} {
 set top(A0) [expr {([lane_count A0] + 1) * $pitch}]
 set edge(A) [expr {$top(A0) + 0.2}]
 set edge(C) $edge(A)
-set base(A1) [expr {$edge(A) + [tallest {A C}] + 0.2}]
-set edge(B) [expr {$base(A1) + ([lane_count A1] + 1) * $pitch + 0.2 + [tallest B]}]
-set base(B1) [expr {$edge(B) + 0.2}]
+set base(A1) [expr {$edge(A) + [tallest {A C}] - 0.1}]
+set edge(B) [expr {$base(A1) + ([lane_count A1] + 1) * $pitch - 0.1}]
+set base(B1) [expr {$edge(B) + [tallest B] + 0.2}]
 set edge(D) [expr {$base(B1) + ([lane_count B1] + 1) * $pitch + 0.2}]
 set base(D1) [expr {$edge(D) + [tallest D] + 0.2}]
 
@@ -288,13 +300,18 @@ proc track_y {channel net} {
 # PLACEMENT
 foreach {name type w l nf row drain gate source body} $devices {
     lassign [geometry $type $w $l $nf] finger half_x half_y diff_center gate_offset
+
+    # Row A hangs from the top of its band, so every gate pad of the logic sits at A1.
+    if {$row eq "A"} {
+        set center_y [expr {$edge(A) + [tallest {A C}] - $half_y}]
+    } else {
+        set center_y [expr {$edge($row) + $half_y}]
+    }
     if {$row_side($row) eq "down"} {
         set sign 1
-        set center_y [expr {$edge($row) + $half_y}]
         set contacts {topc 1 botc 0}
     } else {
         set sign -1
-        set center_y [expr {$edge($row) - $half_y}]
         set contacts {topc 0 botc 1}
     }
     set extent($name) [list [expr {$center($name) - $half_x}] [expr {$center_y - $half_y}] \
@@ -342,11 +359,23 @@ foreach row {B D} {
 }
 
 # STUBS
-# Each pin runs in metal1 from its device to its net's track and drops a via there.
+# Each pin runs in metal1 from its device to its net's track and drops a via there. A strap steps
+# out over the guard ring in metal2 and crosses the tracks in metal3.
 foreach pin $pins {
-    lassign $pin net channel x name feature
-    set y $start($name,$feature)
+    lassign $pin net channel x name feature strip_x
     set target [track_y $channel $net]
+    if {$feature eq "strap"} {
+        set y $start($name,strip)
+        rect metal1 [expr {$strip_x - 0.13}] [expr {$y - 0.16}] [expr {$strip_x + 0.13}] [expr {$y + 0.16}]
+        rect via1 [expr {$strip_x - 0.13}] [expr {$y - 0.13}] [expr {$strip_x + 0.13}] [expr {$y + 0.13}]
+        rect metal2 [expr {min($x, $strip_x) - 0.2}] [expr {$y - 0.2}] [expr {max($x, $strip_x) + 0.2}] [expr {$y + 0.2}]
+        foreach level [list $y $target] {
+            rect via2 [expr {$x - 0.14}] [expr {$level - 0.14}] [expr {$x + 0.14}] [expr {$level + 0.14}]
+        }
+        rect metal3 [expr {$x - 0.2}] [expr {min($y, $target) - 0.25}] [expr {$x + 0.2}] [expr {max($y, $target) + 0.25}]
+        continue
+    }
+    set y $start($name,$feature)
     if {$target > $y} {
         rect metal1 [expr {$x - 0.115}] $y [expr {$x + 0.115}] [expr {$target + 0.16}]
     } else {
