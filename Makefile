@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 # The benches' post scripts call python3, so the project's environment comes first on the path.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all layout sim test logic check crossed flow model-sweep clean
+.PHONY: all layout layout-plot sim test logic check crossed flow model-sweep clean
 
 all: build/selftest.vvp
 
@@ -25,6 +25,10 @@ build/layout/%.gds: layout/%.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null > build/layout/$*.log 2>&1
 	test -s $@ || (tail -20 build/layout/$*.log; exit 1)
+
+# Picture of the drawn commutator for the datasheet, with the Python that has the klayout module
+layout-plot: build/layout/commutator.gds
+	$(PYTHON_EXE) layout/plot_layout.py $< doc/commutator_layout.png
 
 # A missed row still gives its plot; make check gives the verdict.
 sim: all layout $(VENV)/installed

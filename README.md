@@ -96,6 +96,8 @@ Two commands:
 
 `make model-sweep` runs the model bench at tt, then the model alone for SNDR against input level and frequency and for the time step check, and rewrites the tables and plot of the model note in doc/. It runs outside CI.
 
+`make layout-plot` redraws doc/commutator_layout.png from the built layout with KLayout's Python module, which the Python in $PYTHON_EXE provides.
+
 `make crossed` runs the short benches at four corners that the sign-off corners do not reach (slow transistors hot, fast transistors cold, and the passives crossed against the transistors), outside CI.
 
 `make flow` takes the self-test controller through the stock OpenROAD flow on sky130hd into build/flow, as the flow bench of `signoff run` does: Yosys with read_slang, placement, clock trees, routing and KLayout's DRC, then OpenSTA on the routed layout with the ss_n40C_1v60 and ff_n40C_1v95 libraries and a 5 % derate. The flow's own LVS is not run, because it fails as installed (doc/flow.rst). The flow line of the results table comes from `signoff sim signoff/bustle_delta.toml flow` on a fresh clone of the commit that added the flow bench, and its ss and ff columns are those two libraries.
@@ -111,7 +113,7 @@ The project needs `signoff`, the sign-off command of this machine, together with
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the core that joins them |
-| layout/ | Magic scripts of the drawn blocks (the commutator), built into build/layout/ |
+| layout/ | Magic scripts of the drawn blocks (the commutator), built into build/layout/, and the script that draws the commutator's picture in doc/ |
 | benches/ | ngspice decks, the gain probe and the script that runs it ahead of the tracking, wakeup and window decks (probe_first.py), the event measurements (events.py), the model bench (model_bench.py) and the plot script |
 | rtl/ | the self-test controller |
 | model/ | the real-number model, its testbench, the SNDR script and the model sweep |

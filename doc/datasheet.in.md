@@ -83,7 +83,7 @@ The receiver knows the DAC slopes S_up and S_down (input-referred), the reversal
 
 ## Plots
 
-The tracking and wake-up plots are drawn by benches/plot_tracking.py and benches/plot_wakeup.py, and the spectrum by model/plot_spectrum.py, from the run named under the electrical characteristics. The SNDR sweep is drawn by model/sweep.py (`make model-sweep`), and doc/model.rst names its run.
+The tracking and wake-up plots are drawn by benches/plot_tracking.py and benches/plot_wakeup.py, and the spectrum by model/plot_spectrum.py, from the run named under the electrical characteristics. The SNDR sweep is drawn by model/sweep.py (`make model-sweep`), and doc/model.rst names its run. The commutator picture is made by layout/plot_layout.py from the layout that `make layout` builds (`make layout-plot`).
 
 ![error node and events at tt, full-scale 2 MHz input](tracking_tt.png)
 
