@@ -289,6 +289,70 @@ Extracted commutator in the loop
 
    Extraction renumbers the devices, so the start-up bench no longer finds the tail reference device whose current it reads (xm_ref_casc), and every start at tt fails with "no such device". It needs another way to read the DAC current.
 
+Comparator output to reversal with the drawn commutator
+   With the first floorplan extracted, the loopdelay bench at ss gave switch_ns of 0.518 ns against the 0.5 ns budget, where the commutator's schematic gives 0.281 ns (first-cut comparator in both runs). The commutator bench shows the same loss (latch_ns 0.508 ns extracted against 0.272 ns on the schematic, ss). We removed the extracted capacitance of one group of nets at a time from that netlist and reran the commutator bench at ss. Most of the loss sat on state and stateb (0.14 ns), then on state_buf and stateb_buf and on setb and rstb (about 0.06 ns each). gate_p and gate_n cost little, because their drivers are strong for the load.
+
+   The cause was the routing of the logic. Each output left its NMOS drain downwards into A0 and its PMOS drain upwards into B1, so every latch and driver net crossed the logic block on a metal3 riser and carried a track in each of three channels. The buffers also stood far from the latch, so state and stateb ran over five columns of A1. We changed the layout script as follows:
+
+   - Each logic output climbs from its drain strips through stacked vias and runs in metal3 straight to its track, so the two drains of a column meet in A1. A0 keeps only vss and the two stack nodes of the logic.
+   - The columns are mirrored about the latch. Each buffer stands beside the latch half that drives it and each gate driver beside its buffer, with q and qb at the ends.
+   - gate_p crosses the logic in B1 and drops to the steering pair on a riser, so A1 needs three lanes instead of six. Row A hangs from A1 and row B stands on it, so every gate stub of the logic is as short as the channel.
+   - The lanes are 0.5 um apart and the logic columns 0.35 um. The cell shrinks from 2518 to 2074 um2.
+
+   The table gives each net's wire capacitance in fF, summed over every coupling in the extracted netlist (``signoff extract``). The first-cut schematic carried estimates of 1 fF on state and stateb and 2 fF on gate_p and gate_n, and the widths of the first drawn cell were chosen against 5 fF a net.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - net
+        - first floorplan
+        - now
+      * - set, rst
+        - 1.5, 1.7
+        - 1.1, 1.2
+      * - setb, rstb
+        - 4.7, 5.3
+        - 3.2, 3.5
+      * - state, stateb
+        - 9.4, 9.5
+        - 6.1, 6.0
+      * - state_buf, stateb_buf
+        - 7.1, 7.4
+        - 4.5, 4.4
+      * - gate_p, gate_n
+        - 8.1, 7.2
+        - 12.1, 5.3
+
+   The layout alone brought latch_ns at ss to 0.428 ns (commutator bench, extracted, first sizes). Most of the capacitance left is fringe from the straps and tracks to the devices and rails beneath them, and the floorplan has little length left to remove. Four device pairs were resized against it, each tried first on the schematic with the extracted wire capacitance added.
+
+   - state_pa and stateb_pa go from 1.68 to 3.36 um, because each is the only pull-up of its latch node on its own event.
+   - setb_n and rstb_n go from 0.84 to 1.68 um. Only the fall of setb and rstb is timed, and it now drives the wider pull-up.
+   - state_pb and stateb_pb go from 1.68 to 0.84 um. They only hold a node after its event, and the opposite node carries their gates.
+   - state_buf and stateb_buf go from 0.84/1.68 to 1.68/2.52 um.
+
+   Wider gate drivers made the crossover later, because the buffers then carry more gate. The input inverters now load set and rst with 3.36 um of gate instead of 2.52 um. The loopdelay figures below come from ``signoff sim`` at ss with the main configuration, and the latch figures from ``signoff run`` on the commutator's own configuration (extracted) and ``signoff sim`` with ``--schematic``.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure, ns
+        - first floorplan
+        - now
+      * - switch_ns, loopdelay, ss, extracted
+        - 0.518
+        - 0.329
+      * - delay_ns, loopdelay, ss, extracted
+        - 6.299
+        - 6.158
+      * - latch_ns tt / ss / ff, extracted
+        - 0.345 / 0.508 / 0.269
+        - 0.222 / 0.321 / 0.175
+      * - latch_ns tt / ss / ff, schematic
+        - 0.190 / 0.272 / 0.149
+        - 0.153 / 0.218 / 0.120
+
+   With the schematic of the first sizes in place of the drawn cell, the same loopdelay run gives 0.281 and 6.120 ns. delay_ns is set by the first-cut comparator.
+
 Bias
 ----
 
