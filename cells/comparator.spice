@@ -63,7 +63,13 @@ xrcl vdd fall vss sky130_fd_pr__res_high_po w=0.35 l=95 $ copy of xrtl
 cfall fall vss 2f $ wire load estimate
 
 * OUTPUT
-xmon out fall vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ latch input and wire
-xmop out fall vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ latch input and wire
+* A tapered chain of three inverters: the first is small, so the slow copy-stage node sees little
+* load, and the last drives the latch input and its wire.
+xmhn sharp fall vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small load on fall
+xmhp sharp fall vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small load on fall
+xmbn drive sharp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmbp drive sharp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmon out drive vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ latch input and wire
+xmop out drive vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ latch input and wire
 cout out vss 3f $ wire load estimate
 .ends
