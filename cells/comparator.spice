@@ -44,19 +44,47 @@ cleft left vss 2f $ wire load estimate
 * SHUNT-FEEDBACK STAGES
 * The feedback resistor is twice the load, so a node error of either sign keeps rise on its own
 * side of the copy stage's threshold instead of reversing it.
+* Every 95 um of resistor is three series segments of 31.02 um, as drawn. Each joint adds two
+* heads, so the segment is shorter than a third of 95 um, and a chain of three keeps the value
+* of one 95 um device at tt.
 xmt rise sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 9 uA at its balance
-xrtl vdd rise vss sky130_fd_pr__res_high_po w=0.35 l=95 $ about 86 kOhm
-xrtf rise sense vss sky130_fd_pr__res_high_po w=0.35 l=190 $ twice the load
+xrtl1 vdd rtl1 vss sky130_fd_pr__res_high_po w=0.35 l=31.02 $ about 86 kOhm
+xrtl2 rtl1 rtl2 vss sky130_fd_pr__res_high_po w=0.35 l=31.02
+xrtl3 rtl2 rise vss sky130_fd_pr__res_high_po w=0.35 l=31.02
+xrtf1 rise rtf1 vss sky130_fd_pr__res_high_po w=0.35 l=31.02 $ twice the load
+xrtf2 rtf1 rtf2 vss sky130_fd_pr__res_high_po w=0.35 l=31.02
+xrtf3 rtf2 rtf3 vss sky130_fd_pr__res_high_po w=0.35 l=31.02
+xrtf4 rtf3 rtf4 vss sky130_fd_pr__res_high_po w=0.35 l=31.02
+xrtf5 rtf4 rtf5 vss sky130_fd_pr__res_high_po w=0.35 l=31.02
+xrtf6 rtf5 sense vss sky130_fd_pr__res_high_po w=0.35 l=31.02
 crise rise vss 2f $ wire load estimate
 * The left stage only holds the other drain at the same level, so it is a half-current replica.
 xmtd riseleft left vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the W/L of xmt
-xrtdl vdd riseleft vss sky130_fd_pr__res_high_po w=0.35 l=190 $ twice xrtl
-xrtdf riseleft left vss sky130_fd_pr__res_high_po w=0.35 l=380 $ twice xrtf
+xrtdl1 vdd rtdl1 vss sky130_fd_pr__res_high_po w=0.35 l=31.02 $ twice xrtl
+xrtdl2 rtdl1 rtdl2 vss sky130_fd_pr__res_high_po w=0.35 l=31.02
+xrtdl3 rtdl2 rtdl3 vss sky130_fd_pr__res_high_po w=0.35 l=31.02
+xrtdl4 rtdl3 rtdl4 vss sky130_fd_pr__res_high_po w=0.35 l=31.02
+xrtdl5 rtdl4 rtdl5 vss sky130_fd_pr__res_high_po w=0.35 l=31.02
+xrtdl6 rtdl5 riseleft vss sky130_fd_pr__res_high_po w=0.35 l=31.02
+xrtdf1 riseleft rtdf1 vss sky130_fd_pr__res_high_po w=0.35 l=31.02 $ twice xrtf
+xrtdf2 rtdf1 rtdf2 vss sky130_fd_pr__res_high_po w=0.35 l=31.02
+xrtdf3 rtdf2 rtdf3 vss sky130_fd_pr__res_high_po w=0.35 l=31.02
+xrtdf4 rtdf3 rtdf4 vss sky130_fd_pr__res_high_po w=0.35 l=31.02
+xrtdf5 rtdf4 rtdf5 vss sky130_fd_pr__res_high_po w=0.35 l=31.02
+xrtdf6 rtdf5 rtdf6 vss sky130_fd_pr__res_high_po w=0.35 l=31.02
+xrtdf7 rtdf6 rtdf7 vss sky130_fd_pr__res_high_po w=0.35 l=31.02
+xrtdf8 rtdf7 rtdf8 vss sky130_fd_pr__res_high_po w=0.35 l=31.02
+xrtdf9 rtdf8 rtdf9 vss sky130_fd_pr__res_high_po w=0.35 l=31.02
+xrtdf10 rtdf9 rtdf10 vss sky130_fd_pr__res_high_po w=0.35 l=31.02
+xrtdf11 rtdf10 rtdf11 vss sky130_fd_pr__res_high_po w=0.35 l=31.02
+xrtdf12 rtdf11 left vss sky130_fd_pr__res_high_po w=0.35 l=31.02
 criseleft riseleft vss 2f $ wire load estimate
 
 * COPY STAGE
 xmc fall rise vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xmt, trips at the balance level of rise
-xrcl vdd fall vss sky130_fd_pr__res_high_po w=0.35 l=95 $ copy of xrtl
+xrcl1 vdd rcl1 vss sky130_fd_pr__res_high_po w=0.35 l=31.02 $ copy of xrtl
+xrcl2 rcl1 rcl2 vss sky130_fd_pr__res_high_po w=0.35 l=31.02
+xrcl3 rcl2 fall vss sky130_fd_pr__res_high_po w=0.35 l=31.02
 cfall fall vss 2f $ wire load estimate
 
 * OUTPUT

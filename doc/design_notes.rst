@@ -220,6 +220,43 @@ Cascode bias in the ib path
 Node loading by the larger pair
    With 16 um2 signal devices in both comparators the coupling gain fell from 0.757 to 0.640 at tt (slope bench, schematic), and Vt would follow it to 16.0 mV. In the comparator bench the gain then spans 0.64 at ff to 0.69 at ss, because the gate capacitance does not follow the MIM corners, and one gain figure no longer keeps all three node slopes within 5 percent.
 
+Layout
+~~~~~~
+
+Long resistors drawn as segments
+   The shunt-feedback and copy stages hold 950 um of res_high_po at w=0.35, in single devices of 95 to 380 um. They are drawn as chains of equal 31.02 um segments, three for every 95 um, and the schematic now holds the same chains. Each joint adds two heads of about 720 Ohm at tt, so the segment is shorter than a third of 95 um and a chain keeps the value of the single device at tt (within 0.8 percent for the 380 um one).
+
+   The delays fell by about 10 percent, more than the value change can explain. The kit's model puts half of a resistor's body capacitance on each terminal, so a single 190 um or 380 um device loaded rise, sense and left with 3.3 to 6.6 fF. In a chain most of that capacitance sits on the inner joints. Putting the lost end capacitance back on the segmented schematic as capacitors (rise 3.85 fF, sense 2.75 fF, riseleft 8.77 fF, left 6.03 fF, fall 1.10 fF) brought the 3.1 mV/ns delay at tt back to 2.29 ns. The table gives the comparator bench on the schematic with its wire-load estimates.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - tt, single devices
+        - tt, segments
+        - ss, single devices
+        - ss, segments
+      * - delay_ns (6.9 mV/ns)
+        - 2.165
+        - 1.947
+        - 2.664
+        - 2.356
+      * - slow_delay_ns (3.1 mV/ns)
+        - 2.318
+        - 2.086
+        - 3.068
+        - 2.763
+      * - threshold_mv
+        - 0.031
+        - 0.031
+        - 0.508
+        - 0.504
+      * - current_ua
+        - 57.33
+        - 57.27
+        - 43.86
+        - 43.84
+
 Commutator and pulse generator
 ------------------------------
 
