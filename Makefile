@@ -18,7 +18,7 @@ $(VENV)/installed: requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 
-layout: build/layout/commutator.gds
+layout: build/layout/commutator.gds build/layout/comparator.gds
 
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout

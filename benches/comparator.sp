@@ -1,6 +1,7 @@
 comparator bench: inc comparator on the real error node, dec comparator as a load
 
 .include benches/thresholds.inc
+.include cells/bias.spice
 .param vcm={cm}
 .param gain=0.75 $ first estimate of this network's coupling gain, refined below
 .param slope_fast={6.9e6/gain} slope_slow={3.1e6/gain} slope_fastest={14e6/gain}

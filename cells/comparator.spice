@@ -26,8 +26,6 @@ xmcn neg top dn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 xrtop vdd top vss sky130_fd_pr__res_high_po w=0.69 l=31 $ drops the common mode into the second stage range, biases the cascodes
 xrpos top pos vss sky130_fd_pr__res_high_po w=0.35 l=30 $ about 28 kOhm, gain near 3.4
 xrneg top neg vss sky130_fd_pr__res_high_po w=0.35 l=30 $ about 28 kOhm, gain near 3.4
-cpos pos vss 3f $ wire load estimate
-cneg neg vss 3f $ wire load estimate
 
 * SECOND STAGE
 * Both drains carry matched PMOS sources and shunt-feedback loads, so they sit at the same level
@@ -38,8 +36,6 @@ xmpref pgate ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 
 xmpdio pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
 xmsl left pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit, half the tail
 xmsr sense pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit, half the tail
-csense sense vss 2f $ wire load estimate
-cleft left vss 2f $ wire load estimate
 
 * SHUNT-FEEDBACK STAGES
 * The feedback resistor is twice the load, so a node error of either sign keeps rise on its own
@@ -57,7 +53,6 @@ xrtf3 rtf2 rtf3 vss sky130_fd_pr__res_high_po w=0.35 l=31.02
 xrtf4 rtf3 rtf4 vss sky130_fd_pr__res_high_po w=0.35 l=31.02
 xrtf5 rtf4 rtf5 vss sky130_fd_pr__res_high_po w=0.35 l=31.02
 xrtf6 rtf5 sense vss sky130_fd_pr__res_high_po w=0.35 l=31.02
-crise rise vss 2f $ wire load estimate
 * The left stage only holds the other drain at the same level, so it is a half-current replica.
 xmtd riseleft left vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the W/L of xmt
 xrtdl1 vdd rtdl1 vss sky130_fd_pr__res_high_po w=0.35 l=31.02 $ twice xrtl
@@ -78,17 +73,14 @@ xrtdf9 rtdf8 rtdf9 vss sky130_fd_pr__res_high_po w=0.35 l=31.02
 xrtdf10 rtdf9 rtdf10 vss sky130_fd_pr__res_high_po w=0.35 l=31.02
 xrtdf11 rtdf10 rtdf11 vss sky130_fd_pr__res_high_po w=0.35 l=31.02
 xrtdf12 rtdf11 left vss sky130_fd_pr__res_high_po w=0.35 l=31.02
-criseleft riseleft vss 2f $ wire load estimate
 
 * COPY STAGE
 xmc fall rise vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xmt, trips at the balance level of rise
 xrcl1 vdd rcl1 vss sky130_fd_pr__res_high_po w=0.35 l=31.02 $ copy of xrtl
 xrcl2 rcl1 rcl2 vss sky130_fd_pr__res_high_po w=0.35 l=31.02
 xrcl3 rcl2 fall vss sky130_fd_pr__res_high_po w=0.35 l=31.02
-cfall fall vss 2f $ wire load estimate
 
 * OUTPUT
 xmon out fall vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ latch input and wire
 xmop out fall vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ latch input and wire
-cout out vss 3f $ wire load estimate
 .ends

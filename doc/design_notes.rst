@@ -257,6 +257,107 @@ Long resistors drawn as segments
         - 43.86
         - 43.84
 
+Floorplan
+   layout/comparator.tcl places the kit's devices and resistor banks with magic::gencell and wires them in metal1 stubs, metal2 channel tracks and metal3 risers, in the same way as the commutator's script. The cell is 74.3 um by 61.5 um. From the bottom up:
+
+   - The eight bias units (xmbias, the six tail units and xmpref) stand in one row with a dummy at each end, each pair of tail units placed symmetrically about the centre of the row.
+   - The signal pair and the threshold array are split into halves of w=8 and placed in two rows, the second the mirror of the first, with a dummy at each row end. Each device therefore has its two halves on opposite sides of one common centre. The lower row is shifted by 1 um so that the gate stubs of the two rows never meet in the channel between them.
+   - Beside the pair rows, the resistor banks hang from the channel above them: the two loads xrpos and xrneg side by side with a grounded dummy segment between them, then the signal-side chains (xrtf, xrtl, xrcl), the replica chains (xrtdf, xrtdl) and xrtop.
+   - Over the pair rows, the PMOS sources (xmsl, xmpdio, xmsr with a dummy at each end) and the two cascodes. Over the banks, the second-stage pair with a dummy at each side stands over the loads, and the gain stages stand over the ends of their own chains.
+
+   Each net that uses several channels rises where its tracks together are shortest, and the lanes of a channel are laid from the left, each net as low as the crossing stubs allow. The ports are labelled on metal2 in the top cell.
+
+Fingers narrower than the schematic
+   The first layout drew the 16 um preamplifier devices as two-finger halves with 4 um fingers, the second-stage pair and the cascodes as halves, and the PMOS sources as two 2 um fingers. Extracted, the systematic threshold at ss moved from 0.50 to 0.85 mV (comparator bench), because the kit's models depend on the finger width and the mixed threshold array was balanced with 16 um devices. Every device is now one finger of its schematic width. Only the 16 um devices are split, into single-finger halves of 8 um, which fall in the same model bin: on the schematic, 8 um halves moved the threshold by 0.001 mV and the delays by less than 1 ps at tt and ss. Extracted, the threshold at ss is 0.503 mV again.
+
+Landing pads of one net too close
+   The first DRC run found one KLayout m1.2 and six Magic met1.2 errors. A strip of the lower pair row and a dummy gate of the row above reached the same vss track 0.39 um apart, and their landing pads were 0.135 um apart. Pads of one net closer than 0.4 um are now joined in metal1 and share one via, because two via1 cuts that close broke via.2 in a trial floorplan.
+
+Wiring on the high-impedance nodes
+   The first floorplan put the second stage in a row beside the banks, the gain stages over them and the load resistors next to each other. Extracted, the 3.1 mV/ns delay at ss was 4.04 ns, with 11.5 fF on pos and 10.8 fF on neg (3.3 fF of it between them on neighbouring tracks), 11.8 fF on sense and 15.1 fF on left, against the 2 to 3 fF estimates. The present floorplan stands the second-stage pair over the loads and each gain stage over its chain ends, keeps a dummy segment between xrpos and xrneg, and orders the banks so that the loads and the signal-side chains come first. It carries the figures below, in fF, from ``signoff extract`` (all capacitance to other nets included).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - pos
+        - neg
+        - sense
+        - left
+        - rise
+        - riseleft
+        - fall
+        - out
+      * - 7.0
+        - 6.4
+        - 9.0
+        - 13.0
+        - 4.2
+        - 2.6
+        - 4.8
+        - 3.0
+
+   To see which nodes matter, we put these totals as grounded capacitors on the schematic without its estimates and ran the comparator bench at ss. The 3.1 mV/ns delay went from 2.38 ns to 2.60 ns with pos and neg loaded, 2.57 ns with sense and left, 2.82 ns with rise, riseleft, fall and out, 2.56 ns with dp and dn (28 fF each) and 2.38 ns with tail2, pgate and top, and to 3.42 ns with all of them. rise and fall sit on 86 to 95 kOhm loads, so each femtofarad there costs most.
+
+   We also tried both pair rows sending their strips into the channel between them, which shortens dp and dn. They fell from 28 to 25.6 fF, but the error node inputs inp and inn, whose gate tracks then ran side by side in two channels, gained 2 fF of coupling to each other, and the delay improved by 0.02 ns only. That floorplan was not kept.
+
+Extracted comparator
+   The drawn comparator passes DRC (KLayout and Magic) and LVS at every corner of signoff/comparator.toml. Its delay row misses at every corner and stands pending. The table compares the comparator bench on the schematic, as committed before drawing (segmented resistors and wire-load estimates), with one ``signoff run`` of signoff/comparator.toml (extracted, capacitance only).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - tt, schematic
+        - tt, extracted
+        - ss, schematic
+        - ss, extracted
+        - ff, schematic
+        - ff, extracted
+      * - delay_ns (6.9 mV/ns)
+        - 1.947
+        - 2.703
+        - 2.356
+        - 3.216
+        - 1.706
+        - 2.413
+      * - slow_delay_ns (3.1 mV/ns)
+        - 2.086
+        - 2.905
+        - 2.763
+        - 3.609
+        - 1.733
+        - 2.515
+      * - fast_delay_ns (14 mV/ns)
+        - 1.788
+        - 2.560
+        - 2.101
+        - 3.011
+        - 1.611
+        - 2.282
+      * - step_delay_ns (33 mV overdrive)
+        - 1.565
+        - 2.247
+        - 1.902
+        - 2.696
+        - 1.329
+        - 1.940
+      * - threshold_mv
+        - 0.031
+        - 0.030
+        - 0.504
+        - 0.503
+        - -0.267
+        - -0.267
+      * - current_ua
+        - 57.27
+        - 57.38
+        - 43.84
+        - 43.86
+        - 77.24
+        - 77.55
+
+   The wiring adds 0.7 to 0.85 ns at every ramp and to the step alike, so it is propagation through the resistor-loaded stages, not a slower approach. The extracted bench takes about twice the CPU time of the schematic one (34 s against 18 s at ff).
+
 Commutator and pulse generator
 ------------------------------
 

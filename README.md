@@ -91,7 +91,7 @@ test must stay low until 2 us after both the supply and en are up, so that the b
 
 Two commands:
 
-- `make sim` sets up build/venv from requirements.txt, draws the commutator, runs the tracking bench at tt and writes build/tracking.png. It runs on to the plot whether or not a row is met.
+- `make sim` sets up build/venv from requirements.txt, draws the commutator and the comparator, runs the tracking bench at tt and writes build/tracking.png. It runs on to the plot whether or not a row is met.
 - `make check` builds the controller for ngspice's d_cosim and the layouts, runs the measurement tests (pytest) and runs `signoff run` on every configuration in signoff/. It gives the verdict.
 
 `make model-sweep` runs the model bench at tt, then the model alone for SNDR against input level and frequency and for the time step check, and rewrites the tables and plot of the model note in doc/. It runs outside CI.
@@ -111,12 +111,12 @@ The project needs `signoff`, the sign-off command of this machine, together with
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the core that joins them |
-| layout/ | Magic scripts of the drawn blocks (the commutator), built into build/layout/ |
+| layout/ | Magic scripts of the drawn blocks (the commutator and the comparator), built into build/layout/ |
 | benches/ | ngspice decks, the gain probe and the script that runs it ahead of the tracking, wakeup and window decks (probe_first.py), the event measurements (events.py), the model bench (model_bench.py) and the plot script |
 | rtl/ | the self-test controller |
 | model/ | the real-number model, its testbench, the SNDR script and the model sweep |
 | flow/ | the controller's OpenROAD flow: settings, constraints, the script that runs it and reads its reports |
 | xschem/ | the core's symbol, its schematic of block symbols and the Netgen comparison |
-| signoff/ | the configurations (the converter and the drawn commutator), the locked limits, the pending list, and the crossed-corner configuration in signoff/crossed/ |
+| signoff/ | the configurations (the converter, the drawn commutator and the drawn comparator), the locked limits, the pending list, and the crossed-corner configuration in signoff/crossed/ |
 | tests/ | pytest tests of the measurements with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | the datasheet with its template and generator, design review, design notes, notes on the controller's bench and flow, the model note with its sweeps, CPU times, and the plots |
