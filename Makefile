@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 # The benches' post scripts call python3, so the project's environment comes first on the path.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all layout sim test logic check crossed flow model-sweep clean
+.PHONY: all layout layout-plots sim test logic check crossed flow model-sweep clean
 
 all: build/selftest.vvp
 
@@ -25,6 +25,10 @@ build/layout/%.gds: layout/%.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null > build/layout/$*.log 2>&1
 	test -s $@ || (tail -20 build/layout/$*.log; exit 1)
+
+# Pictures of the layouts in doc/, outside CI. KLayout's Python module comes with the PDK's Python.
+layout-plots: layout
+	$(PYTHON_EXE) doc/layout_png.py
 
 # A missed row still gives its plot; make check gives the verdict.
 sim: all layout $(VENV)/installed

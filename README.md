@@ -96,6 +96,8 @@ Two commands:
 
 `make model-sweep` runs the model bench at tt, then the model alone for SNDR against input level and frequency and for the time step check, and rewrites the tables and plot of the model note in doc/. It runs outside CI.
 
+`make layout-plots` draws the layouts and redraws their pictures in doc/ with doc/layout_png.py, which needs the PDK's Python ($PYTHON_EXE) for its klayout module.
+
 `make crossed` runs the short benches at four corners that the sign-off corners do not reach (slow transistors hot, fast transistors cold, and the passives crossed against the transistors), outside CI.
 
 `make flow` takes the self-test controller through the stock OpenROAD flow on sky130hd into build/flow, as the flow bench of `signoff run` does: Yosys with read_slang, placement, clock trees, routing and KLayout's DRC, then OpenSTA on the routed layout with the ss_n40C_1v60 and ff_n40C_1v95 libraries and a 5 % derate. The flow's own LVS is not run, because it fails as installed (doc/flow.rst). The flow line of the results table comes from `signoff sim signoff/bustle_delta.toml flow` on a fresh clone of the commit that added the flow bench, and its ss and ff columns are those two libraries.
