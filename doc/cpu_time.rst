@@ -195,3 +195,10 @@ Whole CI
 --------
 
 One ``.ci/run`` on a fresh clone of commit 7fe4cfc, with an empty HOME and nothing beside the clone, took 29 min 47 s of wall time and 205 min of user CPU time (the ``time`` of the whole script). It ran every bench above with the gain probe run first, the model bench, the logic and flow benches, three circuit and logic faults and the commutator's configuration with its layout fault. No other simulation of ours ran beside it. A second run, of commit d12fd28 (the pending list's figures on top), took 32 min 34 s with the same figures, so CI now sits at or just over the 30 minutes it aims at. An earlier run of commit 6cab96d, before the model, logic and flow benches, took 32 min 51 s while comparator candidates were simulated beside it.
+
+Drawn comparator
+----------------
+
+With both comparators extracted, each loop bench simulates about twice as many nodes and capacitors. In single runs with ``signoff sim`` the loopdelay bench took 468 s of analysis at ss against 226 s with the comparators on the schematic, and the tracking bench 412 s at tt against 218 s. The comparator bench took 36 s at ss against 12 s. The other benches and corners were not rerun, but if they scale alike the converter's spec check roughly doubles, which would take CI well past its 30 minutes.
+
+The comparator's own configuration (DRC, LVS, extraction and its bench at three corners) took about 2.5 min of wall time, 35 to 36 s of analysis a corner.

@@ -356,7 +356,64 @@ Extracted comparator
         - 77.24
         - 77.55
 
-   The wiring adds 0.7 to 0.85 ns at every ramp and to the step alike, so it is propagation through the resistor-loaded stages, not a slower approach. The extracted bench takes about twice the CPU time of the schematic one (34 s against 18 s at ff).
+   The wiring adds 0.7 to 0.85 ns at every ramp and to the step alike, so it is propagation through the resistor-loaded stages, not a slower approach. The extracted bench takes two to three times the CPU time of the schematic one (34 s against 18 s at ff in these runs).
+
+Drawn comparators in the loop
+   With the comparator's layout key in signoff/bustle_delta.toml, both comparators of every loop bench are simulated extracted, next to the extracted commutator. We ran three benches one at a time with ``signoff sim``, before the key was added and after. Before, the comparators were the committed schematic with single long resistors and wire-load estimates. After, they are the drawn, segmented cell.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - bench and corner
+        - figure
+        - schematic comparators
+        - extracted comparators
+      * - comparator, ss
+        - slow_delay_ns
+        - 3.068
+        - 3.609
+      * - comparator, ss
+        - delay_ns
+        - 2.664
+        - 3.216
+      * - comparator, ss
+        - threshold_mv
+        - 0.508
+        - 0.503
+      * - loopdelay, ss
+        - delay_ns (worst event, the slowest approach)
+        - 3.784
+        - 4.297
+      * - loopdelay, ss
+        - idle_delay_ns
+        - 3.236
+        - 3.807
+      * - loopdelay, ss
+        - switch_ns
+        - 0.639
+        - 0.650
+      * - tracking, tt
+        - error_mv
+        - 66.33
+        - 75.34
+      * - tracking, tt
+        - events (event_faults)
+        - 266 (0)
+        - 235 (0)
+      * - tracking, tt
+        - power_uw
+        - 347.9
+        - 342.8
+      * - tracking, tt
+        - delta_mv
+        - 7.53
+        - 7.43
+      * - tracking, tt
+        - coupling gain g
+        - 0.640
+        - 0.630
+
+   The loop delay grows by 0.5 to 0.6 ns, about what the comparator itself loses, and the tracking error at tt now misses its 75 mV limit by 0.3 mV. The coupling gain falls by 1.4 percent, which is about 12 fF more on each side of the error node from the input wiring of the two drawn comparators. Vt in benches/thresholds.inc still follows the g of the schematic comparators (0.640), so the static window is now 50.7 mV at tt in place of 50 mV. The fewer events also take 5 uW less. With the drawn comparators the loopdelay bench took 468 s of analysis at ss against 226 s, and the tracking bench 412 s at tt against 218 s. The other benches and corners were not rerun.
 
 Commutator and pulse generator
 ------------------------------
