@@ -235,7 +235,7 @@ foreach pin $pins {
 
 # RISERS
 # A net that uses several channels rises in metal3 where its tracks together are shortest, or
-# at the nearest free place. Longer risers are placed first.
+# at the nearest place clear of other risers and of its own vias. Longer risers are placed first.
 proc span_of {net} {
     global channels level
     set levels [lmap channel $channels($net) {set level($channel)}]
