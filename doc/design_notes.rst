@@ -356,7 +356,7 @@ Extracted comparator
         - 77.24
         - 77.55
 
-   The wiring adds 0.7 to 0.85 ns at every ramp and to the step alike, so it is propagation through the resistor-loaded stages, not a slower approach. The extracted bench takes two to three times the CPU time of the schematic one (34 s against 18 s at ff in these runs).
+   The wiring adds 0.6 to 0.9 ns at every ramp and to the step alike, so it is propagation through the resistor-loaded stages, not a slower approach. The extracted bench takes two to three times the CPU time of the schematic one (34 s against 18 s at ff in these runs).
 
 Drawn comparators in the loop
    With the comparator's layout key in signoff/bustle_delta.toml, both comparators of every loop bench are simulated extracted, next to the extracted commutator. We ran three benches one at a time with ``signoff sim``, before the key was added and after. Before, the comparators were the committed schematic with single long resistors and wire-load estimates. After, they are the drawn, segmented cell.
