@@ -18,7 +18,7 @@ $(VENV)/installed: requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 
-layout: build/layout/commutator.gds
+layout: build/layout/commutator.gds build/layout/comparator.gds
 
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
@@ -26,9 +26,10 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null > build/layout/$*.log 2>&1
 	test -s $@ || (tail -20 build/layout/$*.log; exit 1)
 
-# Picture of the drawn commutator for the datasheet, with the Python that has the klayout module
-layout-plot: build/layout/commutator.gds
-	$(PYTHON_EXE) layout/plot_layout.py $< doc/commutator_layout.png
+# Pictures of the drawn cells for the datasheet, with the Python that has the klayout module
+layout-plot: build/layout/commutator.gds build/layout/comparator.gds
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/commutator.gds doc/commutator_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/comparator.gds doc/comparator_layout.png
 
 # A missed row still gives its plot; make check gives the verdict.
 sim: all layout $(VENV)/installed

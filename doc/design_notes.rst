@@ -230,15 +230,218 @@ Larger second pair
    A second pair of 4 um2 (w=4 l=1) and load resistors of twice the width and length were tried on attempt 10g for the offset. The 3.1 mV/ns delay at ss rose from 3.10 to 3.72 ns (comparator bench, schematic), so the offset and the speed trade against each other within this current, and the candidate was dropped.
 
 Adopted comparator
-   Attempt 10g is the committed comparator. Its replica shunt-feedback stage, which only holds the second pair's other drain at the level of sense, now runs at half current (half the W/L, twice the resistances), and its reference is one bias unit into a series stack of four units, in place of five units into one, which saves 8 uA of the bias block's current. Vt follows the coupling gain of the larger input pair (g = 0.640 at tt, slope bench, schematic) to 15.99 mV.
+   Attempt 10g is the committed comparator. Its replica shunt-feedback stage, which only holds the second pair's other drain at the level of sense, now runs at half current (half the W/L, twice the resistances), which saves about 5 uA a comparator. Vt follows the coupling gain of the larger input pair (g = 0.640 at tt, slope bench, schematic) to 15.99 mV.
 
-   On the schematic with the drawn commutator extracted, the comparator bench gives 2.32 / 3.07 / 1.91 ns at 3.1 mV/ns (tt / ss / ff), a trip within 0.5 mV of Vt and 57.6 uA a comparator at tt, and the tracking bench at tt gives 66.3 mV with no event fault. It still misses its delay budget and the loop delay row, which stand pending with the runs that give their figures.
+   On the schematic with the drawn commutator extracted, the comparator bench gives 2.32 / 3.07 / 1.91 ns at 3.1 mV/ns (tt / ss / ff), a trip within 0.6 mV of Vt and 57.3 uA a comparator at tt. The tracking bench gives 66.3 / 71.1 / 67.6 mV with no event fault and 347.9 uW at tt, and the wakeup bench at tt gives at most 0.55 us over its five starts. The comparator still misses its delay budget and the loop delay row, and its offset (3.5 and 3.0 mV sigma at tt, window bench, 30 samples) the window row. These rows stand pending with the runs that give their figures.
+
+   Two more changes helped on the schematic and were dropped once the comparator was drawn:
+
+   - A reference of one bias unit into a series stack of four units, in place of five units into one, kept the tail currents within 1 percent and saved 8 uA of the bias block's current. The longer bias row pushed the gain stages 0.6 um to the right to keep the channel lanes in order, and the comparator bench's 3.1 mV/ns delay at ss rose from 3.61 to 3.82 ns (extracted).
+   - A tapered chain of three inverters at the output took 0.12 ns off the comparator and 0.26 ns off the loop delay at ss on the schematic (3.33 against 3.59 ns, loopdelay bench). Drawn, its two small inner nodes carry their own wire, and the extracted comparator took 4.12 ns at ss (4.11 ns with the middle inverter doubled), against 3.82 ns with one inverter in the same floorplan.
+
+   DAC current from the CTAT branch alone
+      The loop lever noted under Symmetric second stage was built in a separate branch, not merged: ib_dac and its replica ib_cmfb from two CTAT units and no PTAT share, with xrctat shortened from 203 to 184 um. The slope bench then gives 13.1 / 11.3 / 15.3 mV/ns at tt / ss / ff (before 11.9 / 9.19 / 15.9), 9.74 mV/ns at ss, 85 C and 1.62 V and at least 9.37 mV/ns at the other crossings, with start-up, CMFB, self-test and test-pin rows still met at the three sign-off corners (schematic, first-cut comparator). With the adopted comparator and the three-inverter output, both on the schematic, it gave 3.10 ns loop delay and 71.3 mV tracking at ss (loopdelay and tracking benches). It was not merged for three reasons: the extracted comparator adds about 0.5 ns, so the loop delay would still miss; the faster approach at ss raises the tracking error there, which already sits near its limit; and it adds about 9 uW at tt against a power row with about 7 uW to spare. The planted slope fault would also escape it (7.53 mV/ns at ss against 7.5).
 
 Cascode bias in the ib path
    A diode-connected nfet stacked on the bias diode gave the cascode gate voltage without extra current, but it raised ib_inc to 1.51 V at ss and left the bias block's PMOS output with 0.11 V. The cascode gates were tied to the load's common node instead, which keeps both the pairs and the cascodes saturated at ss and ff.
 
 Node loading by the larger pair
    With 16 um2 signal devices in both comparators the coupling gain fell from 0.757 to 0.640 at tt (slope bench, schematic), and Vt would follow it to 16.0 mV. In the comparator bench the gain then spans 0.64 at ff to 0.69 at ss, because the gate capacitance does not follow the MIM corners, and one gain figure no longer keeps all three node slopes within 5 percent.
+
+Layout
+~~~~~~
+
+Long resistors drawn as segments
+   The shunt-feedback and copy stages hold 950 um of res_high_po at w=0.35, in single devices of 95 to 380 um. They are drawn as chains of equal 31.02 um segments, three for every 95 um, and the schematic now holds the same chains. Each joint adds two heads of about 720 Ohm at tt, so the segment is shorter than a third of 95 um and a chain keeps the value of the single device at tt (within 0.8 percent for the 380 um one).
+
+   The delays fell by about 10 percent, more than the value change can explain. The kit's model puts half of a resistor's body capacitance on each terminal, so a single 190 um or 380 um device loaded rise, sense and left with 3.3 to 6.6 fF. In a chain most of that capacitance sits on the inner joints. Putting the lost end capacitance back on the segmented schematic as capacitors (rise 3.85 fF, sense 2.75 fF, riseleft 8.77 fF, left 6.03 fF, fall 1.10 fF) brought the 3.1 mV/ns delay at tt back to 2.29 ns. The table gives the comparator bench on the schematic with its wire-load estimates.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - tt, single devices
+        - tt, segments
+        - ss, single devices
+        - ss, segments
+      * - delay_ns (6.9 mV/ns)
+        - 2.165
+        - 1.947
+        - 2.664
+        - 2.356
+      * - slow_delay_ns (3.1 mV/ns)
+        - 2.318
+        - 2.086
+        - 3.068
+        - 2.763
+      * - threshold_mv
+        - 0.031
+        - 0.031
+        - 0.508
+        - 0.504
+      * - current_ua
+        - 57.33
+        - 57.27
+        - 43.86
+        - 43.84
+
+Floorplan
+   layout/comparator.tcl places the kit's devices and resistor banks with magic::gencell and wires them in metal1 stubs, metal2 channel tracks and metal3 risers, in the same way as the commutator's script. The cell is 74.3 um by 61.5 um. From the bottom up:
+
+   - The eight bias units (xmbias, the six tail units and xmpref) stand in one row with a dummy at each end, each pair of tail units placed symmetrically about the centre of the row.
+   - The signal pair and the threshold array are split into halves of w=8 and placed in two rows, the second the mirror of the first, with a dummy at each row end. Each device therefore has its two halves on opposite sides of one common centre. The lower row is shifted by 1 um so that the gate stubs of the two rows never meet in the channel between them.
+   - Beside the pair rows, the resistor banks hang from the channel above them: the two loads xrpos and xrneg side by side with a grounded dummy segment between them, then the signal-side chains (xrtf, xrtl, xrcl), the replica chains (xrtdf, xrtdl) and xrtop.
+   - Over the pair rows, the PMOS sources (xmsl, xmpdio, xmsr with a dummy at each end) and the two cascodes. Over the banks, the second-stage pair with a dummy at each side stands over the loads, and the gain stages stand over the ends of their own chains.
+
+   Each net that uses several channels rises where its tracks together are shortest, and the lanes of a channel are laid from the left, each net as low as the crossing stubs allow. The ports are labelled on metal2 in the top cell.
+
+Fingers narrower than the schematic
+   The first layout drew the 16 um preamplifier devices as two-finger halves with 4 um fingers, the second-stage pair and the cascodes as halves, and the PMOS sources as two 2 um fingers. Extracted, the systematic threshold at ss moved from 0.50 to 0.85 mV (comparator bench), because the kit's models depend on the finger width and the mixed threshold array was balanced with 16 um devices. Every device is now one finger of its schematic width. Only the 16 um devices are split, into single-finger halves of 8 um, which fall in the same model bin: on the schematic, 8 um halves moved the threshold by 0.001 mV and the delays by less than 1 ps at tt and ss. Extracted, the threshold at ss is 0.503 mV again.
+
+Landing pads of one net too close
+   The first DRC run found one KLayout m1.2 and six Magic met1.2 errors. A strip of the lower pair row and a dummy gate of the row above reached the same vss track 0.39 um apart, and their landing pads were 0.135 um apart. Pads of one net closer than 0.4 um are now joined in metal1 and share one via, because two via1 cuts that close broke via.2 in a trial floorplan.
+
+Wiring on the high-impedance nodes
+   The first floorplan put the second stage in a row beside the banks, the gain stages over them and the load resistors next to each other. Extracted, the 3.1 mV/ns delay at ss was 4.04 ns, with 11.5 fF on pos and 10.8 fF on neg (3.3 fF of it between them on neighbouring tracks), 11.8 fF on sense and 15.1 fF on left, against the 2 to 3 fF estimates. The present floorplan stands the second-stage pair over the loads and each gain stage over its chain ends, keeps a dummy segment between xrpos and xrneg, and orders the banks so that the loads and the signal-side chains come first. It carries the figures below, in fF, from ``signoff extract`` (all capacitance to other nets included).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - pos
+        - neg
+        - sense
+        - left
+        - rise
+        - riseleft
+        - fall
+        - out
+      * - 7.0
+        - 6.4
+        - 9.0
+        - 13.0
+        - 4.2
+        - 2.6
+        - 4.8
+        - 3.0
+
+   To see which nodes matter, we put these totals as grounded capacitors on the schematic without its estimates and ran the comparator bench at ss. The 3.1 mV/ns delay went from 2.38 ns to 2.60 ns with pos and neg loaded, 2.57 ns with sense and left, 2.82 ns with rise, riseleft, fall and out, 2.56 ns with dp and dn (28 fF each) and 2.38 ns with tail2, pgate and top, and to 3.42 ns with all of them. rise and fall sit on 86 to 95 kOhm loads, so each femtofarad there costs most.
+
+   We also tried both pair rows sending their strips into the channel between them, which shortens dp and dn. They fell from 28 to 25.6 fF, but the error node inputs inp and inn, whose gate tracks then ran side by side in two channels, gained 2 fF of coupling to each other, and the delay improved by 0.02 ns only. That floorplan was not kept.
+
+Extracted comparator
+   The drawn comparator passes DRC (KLayout and Magic) and LVS at every corner of signoff/comparator.toml. Its delay row misses at every corner and stands pending. The table compares the comparator bench on the schematic, as committed before drawing (segmented resistors and wire-load estimates), with one ``signoff run`` of signoff/comparator.toml (extracted, capacitance only).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - tt, schematic
+        - tt, extracted
+        - ss, schematic
+        - ss, extracted
+        - ff, schematic
+        - ff, extracted
+      * - delay_ns (6.9 mV/ns)
+        - 1.947
+        - 2.703
+        - 2.356
+        - 3.216
+        - 1.706
+        - 2.413
+      * - slow_delay_ns (3.1 mV/ns)
+        - 2.086
+        - 2.905
+        - 2.763
+        - 3.609
+        - 1.733
+        - 2.515
+      * - fast_delay_ns (14 mV/ns)
+        - 1.788
+        - 2.560
+        - 2.101
+        - 3.011
+        - 1.611
+        - 2.282
+      * - step_delay_ns (33 mV overdrive)
+        - 1.565
+        - 2.247
+        - 1.902
+        - 2.696
+        - 1.329
+        - 1.940
+      * - threshold_mv
+        - 0.031
+        - 0.030
+        - 0.504
+        - 0.503
+        - -0.267
+        - -0.267
+      * - current_ua
+        - 57.27
+        - 57.38
+        - 43.84
+        - 43.86
+        - 77.24
+        - 77.55
+
+   The wiring adds 0.6 to 0.9 ns at every ramp and to the step alike, so it is propagation through the resistor-loaded stages, not a slower approach. The extracted bench takes two to three times the CPU time of the schematic one (34 s against 18 s at ff in these runs).
+
+Drawn comparators in the loop
+   With the comparator's layout key in signoff/bustle_delta.toml, both comparators of every loop bench are simulated extracted, next to the extracted commutator. We ran three benches one at a time with ``signoff sim``, before the key was added and after. Before, the comparators were the committed schematic with single long resistors and wire-load estimates. After, they are the drawn, segmented cell.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - bench and corner
+        - figure
+        - schematic comparators
+        - extracted comparators
+      * - comparator, ss
+        - slow_delay_ns
+        - 3.068
+        - 3.609
+      * - comparator, ss
+        - delay_ns
+        - 2.664
+        - 3.216
+      * - comparator, ss
+        - threshold_mv
+        - 0.508
+        - 0.503
+      * - loopdelay, ss
+        - delay_ns (worst event, the slowest approach)
+        - 3.784
+        - 4.297
+      * - loopdelay, ss
+        - idle_delay_ns
+        - 3.236
+        - 3.807
+      * - loopdelay, ss
+        - switch_ns
+        - 0.639
+        - 0.650
+      * - tracking, tt
+        - error_mv
+        - 66.33
+        - 75.34
+      * - tracking, tt
+        - events (event_faults)
+        - 266 (0)
+        - 235 (0)
+      * - tracking, tt
+        - power_uw
+        - 347.9
+        - 342.8
+      * - tracking, tt
+        - delta_mv
+        - 7.53
+        - 7.43
+      * - tracking, tt
+        - coupling gain g
+        - 0.640
+        - 0.630
+
+   The loop delay grows by 0.5 to 0.6 ns, about what the comparator itself loses, and the tracking error at tt now misses its 75 mV limit by 0.3 mV. The coupling gain falls by 1.4 percent, which is about 12 fF more on each side of the error node from the input wiring of the two drawn comparators. Vt in benches/thresholds.inc still follows the g of the schematic comparators (0.640), so the static window is now 50.7 mV at tt in place of 50 mV. The fewer events also take 5 uW less. With the drawn comparators the loopdelay bench took 468 s of analysis at ss against 226 s, and the tracking bench 412 s at tt against 218 s. The other benches and corners were not rerun.
 
 Commutator and pulse generator
 ------------------------------

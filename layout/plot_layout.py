@@ -34,7 +34,7 @@ def add_comment(path, text):
 
 def main():
     parser = argparse.ArgumentParser(description="Picture of a drawn cell for the docs. "
-                                     "make layout-plot writes doc/commutator_layout.png with it.")
+                                     "make layout-plot writes doc/commutator_layout.png and doc/comparator_layout.png with it.")
     parser.add_argument("gds")
     parser.add_argument("png")
     parser.add_argument("--width", type=int, default=900)
