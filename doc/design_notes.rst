@@ -240,7 +240,7 @@ Adopted comparator
    - A tapered chain of three inverters at the output took 0.12 ns off the comparator and 0.26 ns off the loop delay at ss on the schematic (3.33 against 3.59 ns, loopdelay bench). Drawn, its two small inner nodes carry their own wire, and the extracted comparator took 4.12 ns at ss (4.11 ns with the middle inverter doubled), against 3.82 ns with one inverter in the same floorplan.
 
    DAC current from the CTAT branch alone
-      The loop lever noted under Symmetric second stage was built in a separate branch, not merged: ib_dac and its replica ib_cmfb from two CTAT units and no PTAT share, with xrctat shortened from 203 to 184 um. The slope bench then gives 13.1 / 11.3 / 15.3 mV/ns at tt / ss / ff (before 11.9 / 9.19 / 15.9), 9.74 mV/ns at ss, 85 C and 1.62 V and at least 9.37 mV/ns at the other crossings, with start-up, CMFB, self-test and test-pin rows still met at the three sign-off corners (schematic, first-cut comparator). With the adopted comparator and the three-inverter output, both on the schematic, it gave 3.10 ns loop delay and 71.3 mV tracking at ss (loopdelay and tracking benches). It was not merged for three reasons: the extracted comparator adds about 0.5 ns, so the loop delay would still miss; the faster approach at ss raises the tracking error there, which already sits near its limit; and it adds about 9 uW at tt against a power row with about 7 uW to spare. The planted slope fault would also escape it (7.53 mV/ns at ss against 7.5).
+      The loop lever noted under Symmetric second stage was built in a separate branch, not merged: ib_dac and its replica ib_cmfb from two CTAT units and no PTAT share, with xrctat shortened from 203 to 184 um. The slope bench then gives 13.1 / 11.3 / 15.3 mV/ns at tt / ss / ff (before 11.9 / 9.19 / 15.9), 9.74 mV/ns at ss, 85 C and 1.62 V and at least 9.37 mV/ns at the other crossings, with start-up, CMFB, self-test and test-pin rows still met at the three sign-off corners (schematic, first-cut comparator). With the adopted comparator carrying the reference stack and the three-inverter output, on the schematic, it gave 3.10 ns loop delay and 71.3 mV tracking at ss (loopdelay and tracking benches). It was not merged for three reasons: the extracted comparator adds about 0.5 ns, so the loop delay would still miss; the faster approach at ss raises the tracking error there, which already sits near its limit; and it adds about 9 uW at tt against a power row with about 7 uW to spare. The planted slope fault would also escape it (7.53 mV/ns at ss against 7.5).
 
 Cascode bias in the ib path
    A diode-connected nfet stacked on the bias diode gave the cascode gate voltage without extra current, but it raised ib_inc to 1.51 V at ss and left the bias block's PMOS output with 0.11 V. The cascode gates were tied to the load's common node instead, which keeps both the pairs and the cascodes saturated at ss and ff.
