@@ -94,8 +94,8 @@ set chains {
 # Channels and rows from the bottom up. Each row sends its source and drain strips to one
 # neighbouring channel and its gates to the other. The banks stand beside the pair rows, between
 # K1 and K4.
-set stack {K0 bias K1 upper K2 lower K3 sources K4 stages K5}
-array set strips_to {bias K0 upper K1 lower K3 sources K4 stages K4}
+set stack {K0 bias K1 upper K2 lower K3 sources K4 stages K5 loads K6}
+array set strips_to {bias K0 upper K1 lower K3 sources K4 stages K4 loads K5}
 foreach item $stack {
     set level($item) [lsearch -exact $stack $item]
 }
@@ -104,8 +104,9 @@ foreach item $stack {
 set rows(bias)   {bias_dummy_1 tail21 tails1 tailt1 bias pref tailt2 tails2 tail22 bias_dummy_2}
 set rows(upper)  {pair_dummy_1 tn2_1 tn1a_1 tn1b_1 sp_1 sn_1 tp1b_1 tp1a_1 tp2_1 pair_dummy_2}
 set rows(lower)  {pair_dummy_3 tp2_2 tp1a_2 tp1b_2 sn_2 sp_2 tn1b_2 tn1a_2 tn2_2 pair_dummy_4}
-set rows(sources) {source_dummy_1 sl pdio sr source_dummy_2 1.2 cp cn}
+set rows(sources) {cp cn}
 set rows(stages)  {second_dummy_1 ap an second_dummy_2 t c on op td}
+set rows(loads)   {source_dummy_1 sl pdio sr source_dummy_2}
 
 # The lower pair row is the upper one mirrored, so every device of the array has its two halves
 # about one centre. It is shifted by one micron so that no gate of one row meets a gate of the
@@ -116,6 +117,9 @@ set gap 0.7
 # The row of sources and cascodes ends at the right edge of the pair rows. The stages stand over
 # the banks, the second-stage pair over the loads.
 set stages_start 37.65
+
+# Devices turned over against their row, gates to the row's strip channel
+set turned {ap an c}
 
 set pitch 0.6
 set pin_clearance 0.4
@@ -169,6 +173,8 @@ set pair_right [place_row lower [expr {$pair_left + $shift_lower}]]
 set sources_width [place_row sources 0]
 place_row sources [expr {$pair_right - $sources_width}]
 place_row stages $stages_start
+place_row loads 0
+place_row loads [expr {$center(ap) - $center(sl)}]
 
 set x [on_grid [expr {$pair_right + $gap}]]
 foreach {bank kind w l segments} $banks {
@@ -192,13 +198,14 @@ proc from_side {row channel} {
 
 set pins {}
 foreach row [array names rows] {
-    set strip_channel $strips_to($row)
-    set gates_up($row) [expr {$level($strip_channel) < $level($row)}]
-    set gate_channel [lindex $stack [expr {$level($row) + ($gates_up($row) ? 1 : -1)}]]
+    set row_up [expr {$level($strips_to($row)) < $level($row)}]
     foreach name $rows($row) {
         if {[string is double $name]} {
             continue
         }
+        set gates_up($name) [expr {$row_up != ([lsearch -exact $turned $name] >= 0)}]
+        set gate_channel [lindex $stack [expr {$level($row) + ($gates_up($name) ? 1 : -1)}]]
+        set strip_channel [lindex $stack [expr {$level($row) + ($gates_up($name) ? -1 : 1)}]]
         lassign $device($name) type w l drain gate source
         lassign [mos_geometry $type $w $l] finger
         foreach net [list $source $drain] side {-1 1} {
@@ -404,12 +411,12 @@ proc track_y {channel net} {
 
 # TRANSISTOR PLACEMENT
 foreach row [array names rows] {
-    set sign [expr {$gates_up($row) ? 1 : -1}]
-    set contacts [expr {$gates_up($row) ? {topc 1 botc 0} : {topc 0 botc 1}}]
     foreach name $rows($row) {
         if {[string is double $name]} {
             continue
         }
+        set sign [expr {$gates_up($name) ? 1 : -1}]
+        set contacts [expr {$gates_up($name) ? {topc 1 botc 0} : {topc 0 botc 1}}]
         lassign $device($name) type w l
         lassign [mos_geometry $type $w $l] finger width_half height_half diff_center gate_offset
         set center_y [expr {$edge($row) + $height_half}]
