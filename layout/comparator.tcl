@@ -125,6 +125,9 @@ set pitch 0.6
 set pin_clearance 0.4
 set riser_pitch 0.8
 
+# The supply rises at the far end of the banks, away from the gain stages.
+array set riser_hint {vdd 74}
+
 # GEOMETRY
 # Offsets of the kit's generator for one finger, guard 1 and the gate contact on one side: strip
 # pitch, half width and height to the outside of the ring, diffusion centre and gate pad beyond it.
@@ -282,6 +285,9 @@ foreach net $risers {
         }
     }
     set preferred [lindex $best 0]
+    if {[info exists riser_hint($net)]} {
+        set preferred $riser_hint($net)
+    }
     for {set step 0} {$step < 2000} {incr step} {
         set x [on_grid [expr {$preferred + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * 0.05}]]
         set free 1
