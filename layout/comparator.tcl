@@ -323,7 +323,9 @@ foreach key [array names reach] {
 # LANES
 # Lane 0 lies next to the row below. Where a stub from below passes one from above, the net from
 # below must take the lower lane. Nets are laid into lanes from the left, each as low as these
-# pairs and the tracks already laid allow.
+# pairs and the tracks already laid allow. The nets named here go first, so that fall and sense
+# lie next to the gain stages and vss runs between them and left.
+array set lane_first {K0 {} K1 {} K2 {} K3 {} K4 {} K5 {fall sense vss} K6 {}}
 foreach channel [lsearch -all -inline -glob $stack K*] {
     set nets [lsort [lmap key [array names reach $channel,*] {lindex [split $key ,] 1}]]
     foreach net $nets {
@@ -360,7 +362,8 @@ foreach channel [lsearch -all -inline -glob $stack K*] {
                 set floor [expr {max($floor, $lane_of($channel,$below_net) + 1)}]
             }
             if {$floor >= 0} {
-                lappend ready [list $net $from($channel,$net) $floor]
+                set rank [lsearch -exact $lane_first($channel) $net]
+                lappend ready [list $net [expr {$rank < 0 ? $from($channel,$net) : $rank - 1000}] $floor]
             }
         }
         if {![llength $ready]} {
