@@ -125,8 +125,9 @@ set pitch 0.6
 set pin_clearance 0.4
 set riser_pitch 0.8
 
-# The supply rises at the far end of the banks, away from the gain stages.
-array set riser_hint {vdd 74}
+# The supply rises at the far end of the banks, away from the gain stages. dn rises well clear of
+# dp, because the two swing in opposite directions and side by side they coupled 4 fF.
+array set riser_hint {vdd 74 dn 21.6}
 
 # GEOMETRY
 # Offsets of the kit's generator for one finger, guard 1 and the gate contact on one side: strip
@@ -323,9 +324,10 @@ foreach key [array names reach] {
 # LANES
 # Lane 0 lies next to the row below. Where a stub from below passes one from above, the net from
 # below must take the lower lane. Nets are laid into lanes from the left, each as low as these
-# pairs and the tracks already laid allow. The nets named here go first, so that fall and sense
-# lie next to the gain stages and vss runs between them and left.
-array set lane_first {K0 {} K1 {} K2 {} K3 {} K4 {} K5 {fall sense vss} K6 {}}
+# pairs and the tracks already laid allow. The nets named here go first: pos keeps dn and dp a
+# lane apart on their way to the cascodes, and fall and sense lie next to the gain stages with
+# vss between them and left.
+array set lane_first {K0 {} K1 {} K2 {} K3 {} K4 {dn pos dp} K5 {fall sense vss} K6 {}}
 foreach channel [lsearch -all -inline -glob $stack K*] {
     set nets [lsort [lmap key [array names reach $channel,*] {lindex [split $key ,] 1}]]
     foreach net $nets {
