@@ -126,8 +126,9 @@ set pin_clearance 0.4
 set riser_pitch 0.8
 
 # The supply rises at the far end of the banks, away from the gain stages. dn rises well clear of
-# dp, because the two swing in opposite directions and side by side they coupled 4 fF.
-array set riser_hint {vdd 74 dn 21.6}
+# dp, because the two swing in opposite directions and side by side they coupled 4 fF. left rises
+# past the end of the fall track for the same reason.
+array set riser_hint {vdd 74 dn 21.6 left 59.6}
 
 # GEOMETRY
 # Offsets of the kit's generator for one finger, guard 1 and the gate contact on one side: strip
