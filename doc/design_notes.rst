@@ -286,14 +286,15 @@ Long resistors drawn as segments
         - 43.84
 
 Floorplan
-   layout/comparator.tcl places the kit's devices and resistor banks with magic::gencell and wires them in metal1 stubs, metal2 channel tracks and metal3 risers, in the same way as the commutator's script. The cell is 74.3 um by 61.5 um. From the bottom up:
+   layout/comparator.tcl places the kit's devices and resistor banks with magic::gencell and wires them in metal1 stubs, metal2 channel tracks and metal3 risers, in the same way as the commutator's script. The cell is 74.3 um by 69.2 um. From the bottom up:
 
    - The eight bias units (xmbias, the six tail units and xmpref) stand in one row with a dummy at each end, each pair of tail units placed symmetrically about the centre of the row.
    - The signal pair and the threshold array are split into halves of w=8 and placed in two rows, the second the mirror of the first, with a dummy at each row end. Each device therefore has its two halves on opposite sides of one common centre. The lower row is shifted by 1 um so that the gate stubs of the two rows never meet in the channel between them.
    - Beside the pair rows, the resistor banks hang from the channel above them: the two loads xrpos and xrneg side by side with a grounded dummy segment between them, then the signal-side chains (xrtf, xrtl, xrcl), the replica chains (xrtdf, xrtdl) and xrtop.
-   - Over the pair rows, the PMOS sources (xmsl, xmpdio, xmsr with a dummy at each end) and the two cascodes. Over the banks, the second-stage pair with a dummy at each side stands over the loads, and the gain stages stand over the ends of their own chains.
+   - Over the pair rows, the two cascodes, at the end next to the loads. Over the banks, the second-stage pair with a dummy at each side stands over the loads, and the gain stages stand over the ends of their own chains. The second-stage pair and xmc are turned over, with their gates towards the banks, so pos, neg and rise stay in the channel under the stage row and need no riser.
+   - At the top, the PMOS sources (xmsl, xmpdio, xmsr with a dummy at each end) stand in a row of their own, xmsl straight over xmap, so left and sense run only a few microns between the two rows.
 
-   Each net that uses several channels rises where its tracks together are shortest, and the lanes of a channel are laid from the left, each net as low as the crossing stubs allow. The ports are labelled on metal2 in the top cell.
+   Each net that uses several channels rises where its tracks together are shortest, and the lanes of a channel are laid from the left, each net as low as the crossing stubs allow. A few nets are placed by hand instead: vdd rises at the far end of the banks, dn and left rise clear of dp and fall, and in the channels over and under the stage row some nets are laid first (see Second floorplan below). The ports are labelled on metal2 in the top cell.
 
 Fingers narrower than the schematic
    The first layout drew the 16 um preamplifier devices as two-finger halves with 4 um fingers, the second-stage pair and the cascodes as halves, and the PMOS sources as two 2 um fingers. Extracted, the systematic threshold at ss moved from 0.50 to 0.85 mV (comparator bench), because the kit's models depend on the finger width and the mixed threshold array was balanced with 16 um devices. Every device is now one finger of its schematic width. Only the 16 um devices are split, into single-finger halves of 8 um, which fall in the same model bin: on the schematic, 8 um halves moved the threshold by 0.001 mV and the delays by less than 1 ps at tt and ss. Extracted, the threshold at ss is 0.503 mV again.
@@ -329,7 +330,7 @@ Wiring on the high-impedance nodes
    We also tried both pair rows sending their strips into the channel between them, which shortens dp and dn. They fell from 28 to 25.6 fF, but the error node inputs inp and inn, whose gate tracks then ran side by side in two channels, gained 2 fF of coupling to each other, and the delay improved by 0.02 ns only. That floorplan was not kept.
 
 Extracted comparator
-   The drawn comparator passes DRC (KLayout and Magic) and LVS at every corner of signoff/comparator.toml. Its delay row misses at every corner and stands pending. The table compares the comparator bench on the schematic, as committed before drawing (segmented resistors and wire-load estimates), with one ``signoff run`` of signoff/comparator.toml (extracted, capacitance only).
+   The first floorplan passed DRC (KLayout and Magic) and LVS at every corner of signoff/comparator.toml. Its delay row missed at every corner and stands pending. The table compares the comparator bench on the schematic, as committed before drawing (segmented resistors and wire-load estimates), with one ``signoff run`` of signoff/comparator.toml (extracted, capacitance only).
 
    .. list-table::
       :header-rows: 1
@@ -442,6 +443,122 @@ Drawn comparators in the loop
         - 0.630
 
    The loop delay grows by 0.5 to 0.6 ns, about what the comparator itself loses, and the tracking error at tt now misses its 75 mV limit by 0.3 mV. The coupling gain falls by 1.4 percent, which is about 12 fF more on each side of the error node from the input wiring of the two drawn comparators. Vt in benches/thresholds.inc still follows the g of the schematic comparators (0.640), so the static window is now 50.7 mV at tt in place of 50 mV. The fewer events also take 5 uW less. With the drawn comparators the loopdelay bench took 468 s of analysis at ss against 226 s, and the tracking bench 412 s at tt against 218 s. The other benches and corners were not rerun.
+
+Second floorplan
+   The first floorplan left the comparator about 0.8 ns slower than its schematic, so the signal path was redrawn for less wiring capacitance. Each step below was built, extracted and run in the comparator bench at ss on its own (``signoff sim``, extracted). DRC and LVS were clean after every step that was committed.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - step
+        - slow_delay_ns at ss
+      * - first floorplan
+        - 3.609
+      * - second-stage pair and xmc turned over, gates towards the banks
+        - 3.575
+      * - PMOS sources in a row of their own over the second stage
+        - 3.351
+      * - vdd riser at the far end of the banks
+        - 3.218
+      * - fall and sense laid first in the channel over the stage row, vss between them and left
+        - 3.096
+      * - dn riser clear of dp, pos between their tracks to the cascodes
+        - 3.074
+      * - left riser past the end of the fall track
+        - 3.069
+
+   Coupling between two nets that swing in opposite directions costs the most, because the stage sees it about twice. The vdd riser took 0.7 fF off fall and 0.13 ns off the delay, and the lane order, which removed 0.5 fF between fall and left and 0.4 fF between sense and left, gave 0.12 ns. dp and dn carry the largest totals and matter least, since the cascodes hold them at a low impedance.
+
+   The per-net wire capacitance in fF, from ``signoff extract`` (all capacitance to other nets included):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - floorplan
+        - dp
+        - dn
+        - pos
+        - neg
+        - sense
+        - left
+        - rise
+        - riseleft
+        - fall
+        - out
+      * - first
+        - 28.0
+        - 27.3
+        - 7.0
+        - 6.4
+        - 9.0
+        - 12.9
+        - 4.2
+        - 2.6
+        - 4.7
+        - 3.0
+      * - second
+        - 25.8
+        - 25.4
+        - 5.0
+        - 5.0
+        - 5.3
+        - 8.9
+        - 2.8
+        - 2.5
+        - 3.7
+        - 2.4
+
+   One ``signoff run`` of signoff/comparator.toml with the second floorplan passes DRC and LVS and gives the figures below (comparator bench, extracted). The first floorplan's figures are those of the Extracted comparator table above. The threshold does not move, and the delay row still misses at every corner.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - tt, first
+        - tt, second
+        - ss, first
+        - ss, second
+        - ff, first
+        - ff, second
+      * - slow_delay_ns (3.1 mV/ns)
+        - 2.905
+        - 2.436
+        - 3.609
+        - 3.069
+        - 2.515
+        - 2.106
+      * - delay_ns (6.9 mV/ns)
+        - 2.703
+        - 2.300
+        - 3.216
+        - 2.750
+        - 2.413
+        - 2.056
+      * - threshold_mv
+        - 0.030
+        - 0.030
+        - 0.503
+        - 0.503
+        - -0.267
+        - -0.267
+      * - current_ua
+        - 57.38
+        - 57.28
+        - 43.86
+        - 43.82
+        - 77.55
+        - 77.28
+
+   The extracted comparator at ss is now 0.31 ns slower than the schematic with its wire-load estimates (2.76 ns), against 0.85 ns before. The row of PMOS sources adds 7.7 um to the cell's height. The loop benches were not rerun with the second floorplan.
+
+Risers of dp and dn side by side
+   Once the PMOS sources left the space over the pair rows, the pgate riser no longer stood between the dn and dp risers. The two then ran 1.05 um apart from the lower pair channel up to the cascodes and coupled 4.2 fF, against 0.3 fF in the first floorplan. dn now rises at x = 21.6 um, and pos is laid between their tracks to the cascodes, which leaves 1.5 fF and took the slow delay at ss from 3.096 to 3.074 ns (comparator bench, extracted).
+
+Supply riser next to fall
+   With the PMOS sources in their own row, the vdd riser took the place where its tracks were shortest, 0.8 um from the fall riser, and fall carried 1.27 fF to vdd. The slow delay at ss was 3.351 ns (comparator bench, extracted). vdd now rises at the far end of the banks, where only its own tracks lead, and the delay fell to 3.218 ns.
+
+Output inverter turned over
+   Turning xmon and xmop as well, so that fall would reach their gates under the stage row, raised fall from 3.7 to 4.4 fF (``signoff extract``), because fall still needs a riser from the copy device's drain and then runs beside rise. It was not simulated or kept. Placing each side's three pair-row devices next to each other took only 1 fF off dp and dn and was not kept either.
 
 Commutator and pulse generator
 ------------------------------

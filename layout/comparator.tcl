@@ -94,8 +94,8 @@ set chains {
 # Channels and rows from the bottom up. Each row sends its source and drain strips to one
 # neighbouring channel and its gates to the other. The banks stand beside the pair rows, between
 # K1 and K4.
-set stack {K0 bias K1 upper K2 lower K3 sources K4 stages K5 loads K6}
-array set strips_to {bias K0 upper K1 lower K3 sources K4 stages K4 loads K5}
+set stack {K0 bias K1 upper K2 lower K3 cascodes K4 stages K5 sources K6}
+array set strips_to {bias K0 upper K1 lower K3 cascodes K4 stages K4 sources K5}
 foreach item $stack {
     set level($item) [lsearch -exact $stack $item]
 }
@@ -104,9 +104,9 @@ foreach item $stack {
 set rows(bias)   {bias_dummy_1 tail21 tails1 tailt1 bias pref tailt2 tails2 tail22 bias_dummy_2}
 set rows(upper)  {pair_dummy_1 tn2_1 tn1a_1 tn1b_1 sp_1 sn_1 tp1b_1 tp1a_1 tp2_1 pair_dummy_2}
 set rows(lower)  {pair_dummy_3 tp2_2 tp1a_2 tp1b_2 sn_2 sp_2 tn1b_2 tn1a_2 tn2_2 pair_dummy_4}
-set rows(sources) {cp cn}
+set rows(cascodes) {cp cn}
 set rows(stages)  {second_dummy_1 ap an second_dummy_2 t c on op td}
-set rows(loads)   {source_dummy_1 sl pdio sr source_dummy_2}
+set rows(sources) {source_dummy_1 sl pdio sr source_dummy_2}
 
 # The lower pair row is the upper one mirrored, so every device of the array has its two halves
 # about one centre. It is shifted by one micron so that no gate of one row meets a gate of the
@@ -114,11 +114,12 @@ set rows(loads)   {source_dummy_1 sl pdio sr source_dummy_2}
 set shift_lower 1.0
 set gap 0.7
 
-# The row of sources and cascodes ends at the right edge of the pair rows. The stages stand over
-# the banks, the second-stage pair over the loads.
+# The cascodes end at the right edge of the pair rows. The stages stand over the banks, the
+# second-stage pair over the loads, and the PMOS sources over the second-stage pair.
 set stages_start 37.65
 
-# Devices turned over against their row, gates to the row's strip channel
+# These devices are turned over against their row, with their gates to the row's strip channel,
+# so that pos, neg and rise stay in the channel under the stages and need no riser.
 set turned {ap an c}
 
 set pitch 0.6
@@ -175,11 +176,11 @@ set pair_width [place_row upper 0]
 set pair_left [expr {(0.5 + $bias_right - $pair_width) / 2.0}]
 place_row upper $pair_left
 set pair_right [place_row lower [expr {$pair_left + $shift_lower}]]
-set sources_width [place_row sources 0]
-place_row sources [expr {$pair_right - $sources_width}]
+set cascodes_width [place_row cascodes 0]
+place_row cascodes [expr {$pair_right - $cascodes_width}]
 place_row stages $stages_start
-place_row loads 0
-place_row loads [expr {$center(ap) - $center(sl)}]
+place_row sources 0
+place_row sources [expr {$center(ap) - $center(sl)}]
 
 set x [on_grid [expr {$pair_right + $gap}]]
 foreach {bank kind w l segments} $banks {
@@ -328,9 +329,10 @@ foreach key [array names reach] {
 # pairs and the tracks already laid allow. The nets named here go first: pos keeps dn and dp a
 # lane apart on their way to the cascodes, and fall and sense lie next to the gain stages with
 # vss between them and left.
-array set lane_first {K0 {} K1 {} K2 {} K3 {} K4 {dn pos dp} K5 {fall sense vss} K6 {}}
+array set lane_first {K4 {dn pos dp} K5 {fall sense vss}}
 foreach channel [lsearch -all -inline -glob $stack K*] {
     set nets [lsort [lmap key [array names reach $channel,*] {lindex [split $key ,] 1}]]
+    set leading [expr {[info exists lane_first($channel)] ? $lane_first($channel) : {}}]
     foreach net $nets {
         set under($net) {}
     }
@@ -365,7 +367,7 @@ foreach channel [lsearch -all -inline -glob $stack K*] {
                 set floor [expr {max($floor, $lane_of($channel,$below_net) + 1)}]
             }
             if {$floor >= 0} {
-                set rank [lsearch -exact $lane_first($channel) $net]
+                set rank [lsearch -exact $leading $net]
                 lappend ready [list $net [expr {$rank < 0 ? $from($channel,$net) : $rank - 1000}] $floor]
             }
         }
