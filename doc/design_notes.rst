@@ -557,8 +557,12 @@ Risers of dp and dn side by side
 Supply riser next to fall
    With the PMOS sources in their own row, the vdd riser took the place where its tracks were shortest, 0.8 um from the fall riser, and fall carried 1.27 fF to vdd. The slow delay at ss was 3.351 ns (comparator bench, extracted). vdd now rises at the far end of the banks, where only its own tracks lead, and the delay fell to 3.218 ns.
 
-Output inverter turned over
-   Turning xmon and xmop as well, so that fall would reach their gates under the stage row, raised fall from 3.7 to 4.4 fF (``signoff extract``), because fall still needs a riser from the copy device's drain and then runs beside rise. It was not simulated or kept. Placing each side's three pair-row devices next to each other took only 1 fF off dp and dn and was not kept either.
+Trials not kept
+   Three more changes did not help and were dropped:
+
+   - Turning xmon and xmop over as well, so that fall would reach their gates under the stage row, raised fall from 3.7 to 4.4 fF (``signoff extract``), because fall still needs a riser from the copy device's drain and then runs beside rise. It was not simulated.
+   - Placing each side's three pair-row devices next to each other took only 1 fF off dp and dn (``signoff extract``). It was not simulated.
+   - A short riser of its own from the PMOS sources' vdd track to the channel above them, so that this track stops at the sources, took 0.4 fF off left. The slow delay at ss went from 3.069 to 3.070 ns (comparator bench, extracted).
 
 Commutator and pulse generator
 ------------------------------
