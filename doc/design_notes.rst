@@ -230,7 +230,7 @@ Larger second pair
    A second pair of 4 um2 (w=4 l=1) and load resistors of twice the width and length were tried on attempt 10g for the offset. The 3.1 mV/ns delay at ss rose from 3.10 to 3.72 ns (comparator bench, schematic), so the offset and the speed trade against each other within this current, and the candidate was dropped.
 
 Adopted comparator
-   Attempt 10g is the committed comparator. Its replica shunt-feedback stage, which only holds the second pair's other drain at the level of sense, now runs at half current (half the W/L, twice the resistances), which saves about 5 uA a comparator. Vt follows the coupling gain of the larger input pair (g = 0.640 at tt, slope bench, schematic) to 15.99 mV.
+   Attempt 10g is the committed comparator. Its replica shunt-feedback stage, which only holds the second pair's other drain at the level of sense, now runs at half current (half the W/L, twice the resistances), which saves about 5 uA a comparator. Vt follows the coupling gain of the larger input pair (g = 0.640 at tt, slope bench, schematic) to 15.99 mV, and with both comparators drawn (g = 0.631 at tt, slope bench, extracted) to 15.78 mV.
 
    On the schematic with the drawn commutator extracted, the comparator bench gives 2.32 / 3.07 / 1.91 ns at 3.1 mV/ns (tt / ss / ff), a trip within 0.6 mV of Vt and 57.3 uA a comparator at tt. The tracking bench gives 66.3 / 71.1 / 67.6 mV with no event fault and 347.9 uW at tt, and the wakeup bench at tt gives at most 0.55 us over its five starts. The comparator still misses its delay budget and the loop delay row, and its offset (3.5 and 3.0 mV sigma at tt, window bench, 30 samples) the window row. These rows stand pending with the runs that give their figures.
 

@@ -76,7 +76,7 @@ The analog core is the subcircuit `bustle_delta` in cells/bustle_delta.spice, an
 |---|---|---|---|
 | vdd, vss | core | supply | 1.62 to 1.98 V |
 | vinp, vinn | core | in | IF, 800 mV peak-to-peak differential full scale, from 1 kOhm per side, common mode 0.5 to 1.3 V |
-| vthp, vthn | core | in | threshold pair; Vt = vthp - vthn is 25 mV times g at tt (15.99 mV with g = 0.640), and their mean (0.9 V) is the node common mode |
+| vthp, vthn | core | in | threshold pair; Vt = vthp - vthn is 25 mV times g at tt (15.78 mV with g = 0.631), and their mean (0.9 V) is the node common mode |
 | en | core | in | enable, active high; low powers everything down and holds inc and dec low |
 | short | core | in | closes the bootstrapped input short; driven by the controller's short_if |
 | inc, dec | core | out | event pulses, 1 to 4 ns wide, for a 50 fF load |

@@ -26,7 +26,7 @@ The IF couples through two 0.5 pF MIM capacitors onto a floating differential er
 |---|---|---|---|
 | vdd, vss | core | supply | 1.62 to 1.98 V |
 | vinp, vinn | core | in | IF, 800 mV peak-to-peak differential full scale, from 1 kOhm per side |
-| vthp, vthn | core | in | threshold pair; Vt = vthp - vthn = 15.99 mV, mean 0.9 V |
+| vthp, vthn | core | in | threshold pair; Vt = vthp - vthn = 15.78 mV, mean 0.9 V |
 | en | core | in | enable, active high; low powers the core down and holds inc and dec low |
 | short | core | in | closes the input short; driven by the controller's short_if |
 | inc, dec | core | out | event pulses, 1 to 4 ns wide, 50 fF load |
@@ -46,7 +46,7 @@ The core is the subcircuit `bustle_delta` in cells/bustle_delta.spice, with an x
 | IF common mode | 0.5 | 0.9 | 1.3 | V |
 | IF source resistance, each side | | 1 | | kOhm |
 | threshold pair mean | | 0.9 | | V |
-| threshold difference Vt | | 15.99 | | mV |
+| threshold difference Vt | | 15.78 | | mV |
 | load on inc and dec | | | 50 | fF |
 | tester clock | | 10 | | MHz |
 
