@@ -227,12 +227,14 @@ Comparator output straight into the latch
    The inverters between the last resistor-loaded stage and the commutator's NAND latch (the comparator's output inverter and the commutator's input inverter) were removed in a candidate, so that the active-low copy-stage output drove the latch directly. The loop delay at ss rose from 3.55 to 3.95 ns (loopdelay bench, schematic commutator, attempt 10g's comparator), because the NAND gate's larger input load slows the resistor-loaded node and its threshold sits lower in that node's swing. The inverters stay.
 
 Larger second pair
-   A second pair of 4 um2 (w=4 l=1) and load resistors of twice the width and length were tried on attempt 10g for the offset. The 3.1 mV/ns delay at ss rose from 3.10 to 3.72 ns (comparator bench, schematic), so the offset and the speed trade against each other within this current, and the candidate was dropped.
+   A second pair of 4 um2 (w=4 l=1) and load resistors of twice the width and length were tried on attempt 10g for the offset. The 3.1 mV/ns delay at ss rose from 3.10 to 3.72 ns (comparator bench, schematic), so the offset and the speed trade against each other within this current, and the candidate was dropped. A milder step, a second pair of w=4 l=0.5 with the same wider loads, cost 0.24 ns at ss (3.32 against 3.07 ns) and brought the offset at tt only from 3.5 and 3.0 to 3.1 and 2.6 mV sigma (window bench, 30 samples, schematic), so it was dropped as well.
 
 Adopted comparator
    Attempt 10g is the committed comparator. Its replica shunt-feedback stage, which only holds the second pair's other drain at the level of sense, now runs at half current (half the W/L, twice the resistances), which saves about 5 uA a comparator. Vt follows the coupling gain of the larger input pair (g = 0.640 at tt, slope bench, schematic) to 15.99 mV, and with both comparators drawn (g = 0.631 at tt, slope bench, extracted) to 15.78 mV.
 
    On the schematic with the drawn commutator extracted, the comparator bench gives 2.32 / 3.07 / 1.91 ns at 3.1 mV/ns (tt / ss / ff), a trip within 0.6 mV of Vt and 57.3 uA a comparator at tt. The tracking bench gives 66.3 / 71.1 / 67.6 mV with no event fault and 347.9 uW at tt, and the wakeup bench at tt gives at most 0.55 us over its five starts. The comparator still misses its delay budget and the loop delay row, and its offset (3.5 and 3.0 mV sigma at tt, window bench, 30 samples) the window row. These rows stand pending with the runs that give their figures.
+
+   With both comparators drawn and extracted in the second floorplan, one ``.ci/run`` on a fresh clone of commit 3777add gave tracking errors of 65.9 / 68.2 / 69.6 mV (tt / ss / ff), loop delays of 2.62 / 3.52 / 2.26 ns, wake-up within 1.25 us at every start, 348 uW at tt, and a window whose 3 sigma spans 30.1 to 69.9, 28.9 to 68.2 and 30.8 to 71.7 mV. The tracking and wake-up rows are met, and the loop delay at ss, the window and the comparator's own delay budget stand pending.
 
    Two more changes helped on the schematic and were dropped once the comparator was drawn:
 

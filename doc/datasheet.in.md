@@ -52,11 +52,11 @@ The core is the subcircuit `bustle_delta` in cells/bustle_delta.spice, with an x
 
 ## Electrical characteristics
 
-The figures are from {{run}}, at three corners: tt (1.8 V, 27 C), ss (1.62 V, -20 C, high resistor and capacitor corners) and ff (1.98 V, 85 C, low resistor and capacitor corners). Min and max are the least and greatest figure over the corners and, where a bench runs several starts or mismatch samples, over those too. Typ is the figure at tt. The source column says whether a figure comes from a netlist that signoff judged (the schematic, with the drawn commutator extracted in the loop benches), from the model, from the RTL or from the routed layout. The loop benches run every block on its schematic with estimated wire loads, except the commutator, which they simulate extracted from its drawn layout (capacitance only), so their figures are marked schematic although the commutator in them is extracted. SNDR and the model's agreement come from the real-number model with parameters from block runs at the same corner. The model's comparator noise is an estimate from a .noise run, because ngspice's devices are silent in transient. Rows marked "goal" are design targets that gate nothing.
+The figures are from {{run}}, at three corners: tt (1.8 V, 27 C), ss (1.62 V, -20 C, high resistor and capacitor corners) and ff (1.98 V, 85 C, low resistor and capacitor corners). Min and max are the least and greatest figure over the corners and, where a bench runs several starts or mismatch samples, over those too. Typ is the figure at tt. The source column says whether a figure comes from a netlist that signoff judged (the schematic, with the drawn commutator and comparators extracted in the loop benches), from the model, from the RTL or from the routed layout. The loop benches run the bias, frontend and pulse generator on their schematics with estimated wire loads and the commutator and both comparators extracted from their drawn layouts (capacitance only), so their figures are marked schematic although the drawn blocks in them are extracted. SNDR and the model's agreement come from the real-number model with parameters from block runs at the same corner. The model's comparator noise is an estimate from a .noise run, because ngspice's devices are silent in transient. Rows marked "goal" are design targets that gate nothing.
 
 {{converter}}
 
-A figure outside its limit is listed with its reason in signoff/pending. The comparator does not yet meet its delay and offset targets, which is why the tracking error, the loop delay, the window and the wake-up time miss. The design notes (doc/design_notes.rst, Comparator) record each attempt.
+A figure outside its limit is listed with its reason in signoff/pending. The comparator does not yet meet its delay and offset targets, which is why the loop delay misses at ss and the window at every corner. The design notes (doc/design_notes.rst, Comparator) record each attempt.
 
 ### Self-test controller
 
@@ -94,3 +94,5 @@ The tracking and wake-up plots are drawn by benches/plot_tracking.py and benches
 ![SNDR of the model at tt against input level and frequency](model_sweep.png)
 
 ![drawn commutator](commutator_layout.png)
+
+![drawn comparator](comparator_layout.png)

@@ -26,7 +26,7 @@ The IF couples through two 0.5 pF MIM capacitors onto a floating differential er
 |---|---|---|---|
 | vdd, vss | core | supply | 1.62 to 1.98 V |
 | vinp, vinn | core | in | IF, 800 mV peak-to-peak differential full scale, from 1 kOhm per side |
-| vthp, vthn | core | in | threshold pair; Vt = vthp - vthn = 18.76 mV, mean 0.9 V |
+| vthp, vthn | core | in | threshold pair; Vt = vthp - vthn = 15.78 mV, mean 0.9 V |
 | en | core | in | enable, active high; low powers the core down and holds inc and dec low |
 | short | core | in | closes the input short; driven by the controller's short_if |
 | inc, dec | core | out | event pulses, 1 to 4 ns wide, 50 fF load |
@@ -46,44 +46,44 @@ The core is the subcircuit `bustle_delta` in cells/bustle_delta.spice, with an x
 | IF common mode | 0.5 | 0.9 | 1.3 | V |
 | IF source resistance, each side | | 1 | | kOhm |
 | threshold pair mean | | 0.9 | | V |
-| threshold difference Vt | | 18.76 | | mV |
+| threshold difference Vt | | 15.78 | | mV |
 | load on inc and dec | | | 50 | fF |
 | tester clock | | 10 | | MHz |
 
 ## Electrical characteristics
 
-The figures are from one .ci/run on a fresh clone of commit 7fe4cfc, at three corners: tt (1.8 V, 27 C), ss (1.62 V, -20 C, high resistor and capacitor corners) and ff (1.98 V, 85 C, low resistor and capacitor corners). Min and max are the least and greatest figure over the corners and, where a bench runs several starts or mismatch samples, over those too. Typ is the figure at tt. The source column says whether a figure comes from a netlist that signoff judged (the schematic, with the drawn commutator extracted in the loop benches), from the model, from the RTL or from the routed layout. The loop benches run every block on its schematic with estimated wire loads, except the commutator, which they simulate extracted from its drawn layout (capacitance only), so their figures are marked schematic although the commutator in them is extracted. SNDR and the model's agreement come from the real-number model with parameters from block runs at the same corner. The model's comparator noise is an estimate from a .noise run, because ngspice's devices are silent in transient. Rows marked "goal" are design targets that gate nothing.
+The figures are from one .ci/run on a fresh clone of commit 3777add, at three corners: tt (1.8 V, 27 C), ss (1.62 V, -20 C, high resistor and capacitor corners) and ff (1.98 V, 85 C, low resistor and capacitor corners). Min and max are the least and greatest figure over the corners and, where a bench runs several starts or mismatch samples, over those too. Typ is the figure at tt. The source column says whether a figure comes from a netlist that signoff judged (the schematic, with the drawn commutator and comparators extracted in the loop benches), from the model, from the RTL or from the routed layout. The loop benches run the bias, frontend and pulse generator on their schematics with estimated wire loads and the commutator and both comparators extracted from their drawn layouts (capacitance only), so their figures are marked schematic although the drawn blocks in them are extracted. SNDR and the model's agreement come from the real-number model with parameters from block runs at the same corner. The model's comparator noise is an estimate from a .noise run, because ngspice's devices are silent in transient. Rows marked "goal" are design targets that gate nothing.
 
 | parameter | condition | min | typ | max | limit | unit | source |
 |---|---|---|---|---|---|---|---|
-| DAC slope, input-referred, smaller of up and down | steering forced, 1 kOhm sources | 9.19 | 11.9 | 15.9 | at least 7.5 | mV/ns | schematic |
-| reversal step at the IF pins | 1 kOhm sources | 8.04 | 8.92 | 10.2 | at most 12 (goal) | mV | schematic |
-| static threshold window, input-referred | mean -3 sigma to mean +3 sigma, 30 samples | 26.8 | 27.2 to 69.3 | 69.3 | at least 35, at most 65 | mV | schematic |
-| comparator systematic trip error at the node | no mismatch | -1.04 | -0.441 | 0.176 | at least -0.5, at most 0.5 (goal) | mV | schematic |
-| error node, input-referred | full-scale 2 MHz sine, five cycles | 95 | 95 | 103 | at most 75 | mV | schematic |
+| DAC slope, input-referred, smaller of up and down | steering forced, 1 kOhm sources | 9.14 | 11.8 | 15.7 | at least 7.5 | mV/ns | schematic |
+| reversal step at the IF pins | 1 kOhm sources | 6.78 | 7.43 | 8.32 | at most 12 (goal) | mV | schematic |
+| static threshold window, input-referred | mean -3 sigma to mean +3 sigma, 30 samples | 28.9 | 30.1 to 69.9 | 71.7 | at least 35, at most 65 | mV | schematic |
+| comparator systematic trip error at the node | no mismatch | -0.263 | 0.031 | 0.5 | at least -0.5, at most 0.5 (goal) | mV | schematic |
+| error node, input-referred | full-scale 2 MHz sine, five cycles | 65.9 | 65.9 | 69.6 | at most 75 | mV | schematic |
 | event faults | full-scale 2 MHz sine, five cycles | 0 | 0 | 0 | at most 0 | events | schematic |
-| loop delay, crossing to DAC reversal | worst event, idle and full-scale input | 3.76 | 4.74 | 6.3 | at most 3 | ns | schematic |
-| loop delay, slowest approach | full-scale 2 MHz input | 3.76 | 4.74 | 6.3 | at most 3 (goal) | ns | schematic |
-| comparator output to DAC reversal | worst event | 0.27 | 0.347 | 0.518 | at most 0.5 (goal) | ns | schematic |
-| comparator delay | 6.9 mV/ns node ramp | 3.59 | 4.23 | 5.21 | at most 1.4 (goal) | ns | schematic |
-| comparator delay | 3.1 mV/ns node ramp | 4.03 | 4.84 | 5.89 | at most 1.8 (goal) | ns | schematic |
-| comparator supply current | during the ramps | 27.9 | 36.1 | 48.5 | at most 60 (goal) | uA | schematic |
-| power | full-scale 2 MHz sine | 256 | 256 | 256 | at most 350 | uW | schematic |
-| common-mode loop phase margin |  | 68.6 | 70 | 71.2 | at least 45 | deg | schematic |
-| common-mode loop unity-gain frequency |  | 2.04 | 2.41 | 2.9 | at least 1 (goal) | MHz | schematic |
+| loop delay, crossing to DAC reversal | worst event, idle and full-scale input | 2.26 | 2.62 | 3.52 | at most 3 | ns | schematic |
+| loop delay, slowest approach | full-scale 2 MHz input | 2.26 | 2.62 | 3.52 | at most 3 (goal) | ns | schematic |
+| comparator output to DAC reversal | worst event | 0.189 | 0.258 | 0.423 | at most 0.5 (goal) | ns | schematic |
+| comparator delay | 6.9 mV/ns node ramp | 2.06 | 2.3 | 2.75 | at most 1.4 (goal) | ns | schematic |
+| comparator delay | 3.1 mV/ns node ramp | 2.11 | 2.44 | 3.07 | at most 1.8 (goal) | ns | schematic |
+| comparator supply current | during the ramps | 43.8 | 57.3 | 77.3 | at most 60 (goal) | uA | schematic |
+| power | full-scale 2 MHz sine | 348 | 348 | 348 | at most 350 | uW | schematic |
+| common-mode loop phase margin |  | 70.1 | 71.3 | 72.3 | at least 45 | deg | schematic |
+| common-mode loop unity-gain frequency |  | 1.91 | 2.25 | 2.68 | at least 1 (goal) | MHz | schematic |
 | bias start-up, DAC current within 5 percent | supply ramps of 0.1 and 10 us, en with or 1 us after | 0 | 0 to 0.728 | 1.24 | at most 2 | us | schematic |
-| events in the last 0.5 us of a start | input at common mode | 32 | 41 to 42 | 54 | at least 1 | events | schematic |
-| wake-up, error within the tracking limit | full-scale input, four starts | 2.97 | 2.98 to 3 | 3 | at most 2 | us | schematic |
-| wake-up after en low for 0.5 us | full-scale input, supply up | 2.98 | 2.99 | 2.99 | at most 2 | us | schematic |
-| self-oscillation frequency, test mode | pins driven at common mode | 30.6 | 39.5 | 49.7 | at least 25, at most 100 | MHz | schematic |
-| self-oscillation frequency, test mode | pins open | 30.6 | 39.5 | 49.6 | at least 25, at most 100 | MHz | schematic |
-| self-test count error against 1.6 us times f | pins driven | 0.0714 | 0.721 | 0.721 | at most 1 | counts | schematic |
-| test-mode frequency, pins open against driven |  | 0.00106 | 0.00106 | 0.108 | at most 5 | % | schematic |
-| input short resistance | 0.9 V common mode | 146 | 146 | 166 | at most 200 (goal) | ohm | schematic |
-| SNDR, 0.2 to 2 MHz band | 500 kHz, -1 dBFS | 64.4 | 64.4 | 64.9 | at least 30 | dB | model, parameters from the schematic |
-| event count, model against transistors | tracking stimulus | 0.526 | 0.526 | 1.61 | at most 5 | % | model against the schematic |
+| events in the last 0.5 us of a start | input at common mode | 46 | 60 to 61 | 73 | at least 1 | events | schematic |
+| wake-up, error within the tracking limit | full-scale input, four starts | 0 | 0 to 0.729 | 1.25 | at most 2 | us | schematic |
+| wake-up after en low for 0.5 us | full-scale input, supply up | 0.472 | 0.667 | 1.09 | at most 2 | us | schematic |
+| self-oscillation frequency, test mode | pins driven at common mode | 43.9 | 55.5 | 67.8 | at least 25, at most 100 | MHz | schematic |
+| self-oscillation frequency, test mode | pins open | 43.9 | 55.5 | 67.8 | at least 25, at most 100 | MHz | schematic |
+| self-test count error against 1.6 us times f | pins driven | 0.259 | 0.275 | 0.476 | at most 1 | counts | schematic |
+| test-mode frequency, pins open against driven |  | 0.0345 | 0.0345 | 0.226 | at most 5 | % | schematic |
+| input short resistance | 0.9 V common mode | 148 | 148 | 164 | at most 200 (goal) | ohm | schematic |
+| SNDR, 0.2 to 2 MHz band | 500 kHz, -1 dBFS | 61.8 | 63.3 | 63.3 | at least 30 | dB | model, parameters from the schematic |
+| event count, model against transistors | tracking stimulus | 1.02 | 1.12 | 2.92 | at most 5 | % | model against the schematic |
 
-A figure outside its limit is listed with its reason in signoff/pending. The comparator does not yet meet its delay and offset targets, which is why the tracking error, the loop delay, the window and the wake-up time miss. The design notes (doc/design_notes.rst, Comparator) record each attempt.
+A figure outside its limit is listed with its reason in signoff/pending. The comparator does not yet meet its delay and offset targets, which is why the loop delay misses at ss and the window at every corner. The design notes (doc/design_notes.rst, Comparator) record each attempt.
 
 ### Self-test controller
 
@@ -127,3 +127,5 @@ The tracking and wake-up plots are drawn by benches/plot_tracking.py and benches
 ![SNDR of the model at tt against input level and frequency](model_sweep.png)
 
 ![drawn commutator](commutator_layout.png)
+
+![drawn comparator](comparator_layout.png)
