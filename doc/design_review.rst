@@ -93,18 +93,18 @@ The first cut was read as a netlist and run: the sign-off run of its CI, the tra
    * - 8
      - The comparator takes 3.5 to 4.9 ns against 1.9 ns, and 3.3 ns at tt even for a 33 mV overdrive step, so most of it is propagation after the preamplifier, whose second stage carries both gain-stage gates on about 5 uA a side. The node swings 35 to 70 mV beyond each threshold and tracking misses by 20 to 24 mV.
      - high
-     - Not fixed. Ten redesign attempts after the first cut are recorded in doc/design_notes.rst (Comparator), most of them with another gain chain than the first cut. The one that met the loop's tracking and delay rows (70.1 mV at tt, 2.62 ns at ss) took the IP to 369 uW against 350 uW, so the first cut stays and the rows stay pending.
-     - comparator bench (three ramps and a step, every corner); tracking and loop_delay rows, pending
+     - Partly fixed. The comparator is now the symmetric second stage of doc/design_notes.rst (Comparator, Adopted comparator), drawn and extracted, after eleven recorded attempts. In the CI run of commit 3777add the tracking row is met at every corner (65.9 / 68.2 / 69.6 mV) and the loop delay at tt and ff (2.62 and 2.26 ns), and the loop delay at ss (3.52 ns) stays pending, with the comparator at 3.07 ns at 3.1 mV/ns against its 1.8 ns budget (extracted).
+     - comparator bench (three ramps and a step, every corner) and signoff/comparator.toml; tracking row; loop_delay row, pending at ss
    * - 9
      - Offset sigma is 4.6 mV at the node: the 4 um2 signal pair alone gives about 2.5 mV, and the second stage is divided by a preamplifier gain of about 3.
      - high
-     - Not fixed. The attempts reached 2.4 to 4.5 mV, because the preamplifier load carries the threshold array's current too and keeps its gain between 2.6 and 3.4.
+     - Not fixed. The attempts reached 2.4 to 4.5 mV, because the preamplifier load carries the threshold array's current too and keeps its gain between 2.6 and 3.4. The committed comparator gives 2.8 to 3.7 mV in the CI run of commit 3777add (window bench, comparators extracted).
      - window row, 30 samples at every corner, pending
    * - 10
      - With en low for 0.5 us the node drifts to 1.7 V, the common-mode loop undershoots to 0.55 V after en and the error reaches 0.42 V at tt and 0.65 V at ss, more than 1 us after en.
      - high
      - The DAC sources take their gate from a diode-connected replica fed by a copy of the DAC reference, and the common-mode amplifier only trims pg, so there is no integrator to recover. Read from the waveforms, the node is back within 1.3 us of the supply or en at every start and corner.
-     - wakeup bench, rows wakeup and wakeup_enable; pending only because the first-cut comparator's steady-state error exceeds 75 mV, so wake_us reads the end of the run
+     - wakeup bench, rows wakeup and wakeup_enable, met in the CI run of commit 3777add (at most 1.25 us at ss over the five starts, comparators extracted)
    * - 11
      - At ss the input gates measure 21 kOhm, so test mode does not short the pins; with the pins open the oscillation moves from 32.8 to 55.4 MHz and the count error is 1.57.
      - high
