@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 # The benches' post scripts call python3, so the project's environment comes first on the path.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all layout layout-plot sim test logic check crossed flow model-sweep clean
+.PHONY: all layout layout-plot sim test logic check crossed flow model-sweep offset-budget window-samples clean
 
 all: build/selftest.vvp
 
@@ -59,6 +59,24 @@ flow:
 model-sweep: all layout $(VENV)/installed
 	signoff sim signoff/bustle_delta.toml model --corner tt
 	$(PYTHON) model/sweep.py build/signoff/bustle_delta.sim.model/spec/model/tt/command.log
+
+# Offset budget of one comparator cell file at the named corners, outside CI, on the schematic:
+# make offset-budget COMPARATOR=build/candidate.spice CORNERS=tt
+COMPARATOR ?= cells/comparator.spice
+CORNERS ?= tt,ss_n20C_1v62
+JOBS ?= 2
+
+offset-budget: $(VENV)/installed
+	signoff sim signoff/offset/budget.toml offset --corner $(CORNERS) -D comparator=$(abspath $(COMPARATOR)) -j $(JOBS) --out build/offset/budget
+
+# Window bench over 100 mismatch samples at tt on the schematic, outside CI, then the trip statistics
+# over every sample's log
+SAMPLES ?= 100
+
+window-samples: all layout $(VENV)/installed
+	signoff sim signoff/bustle_delta.toml window --corner tt --schematic --samples $(SAMPLES) -j $(JOBS) --out build/offset/window \
+		|| echo "make window-samples: the window row is missed or a run failed, see above"
+	$(PYTHON) benches/window_stats.py build/offset/window/spec/window --first 30
 
 clean:
 	rm -rf build
