@@ -1,0 +1,3 @@
+[group]
+"signal pair" = ["xmsp", "xmsn"]
+"load chain" = ["xrl"]
