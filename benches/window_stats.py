@@ -34,20 +34,21 @@ def read_samples(folder):
     if len(numbers) < 3:
         raise events.MeasureError(f"{folder}: {len(numbers)} samples, at least 3 needed")
 
-    values = {name: [] for name in FIGURES}
+    values = {name: [] for name in (*FIGURES, "gain")}
     for number in numbers:
-        log_path = samples[number] / "window.log"
-        if not log_path.is_file():
-            raise events.MeasureError(f"{log_path}: no such file")
-        log = log_path.read_text()
-        errors = events.log_errors(log)
-        if errors:
-            raise events.MeasureError(f"{log_path}: {errors[0]}")
-        for name in FIGURES:
-            try:
-                values[name].append(events.figure(log, name))
-            except events.MeasureError as error:
-                raise events.MeasureError(f"{log_path}: {error}")
+        for log_name, names in (("window.log", FIGURES), ("gain_probe.log", ("gain",))):
+            log_path = samples[number] / log_name
+            if not log_path.is_file():
+                raise events.MeasureError(f"{log_path}: no such file")
+            log = log_path.read_text()
+            errors = events.log_errors(log)
+            if errors:
+                raise events.MeasureError(f"{log_path}: {errors[0]}")
+            for name in names:
+                try:
+                    values[name].append(events.figure(log, name))
+                except events.MeasureError as error:
+                    raise events.MeasureError(f"{log_path}: {error}")
     return corner, {name: np.array(series) for name, series in values.items()}
 
 
@@ -110,6 +111,8 @@ def summary(values, first=None):
         ("window_high_mv", window_mean + 3 * window_sigma),
         ("variance_ratio", ratio),
         ("variance_ratio_p", probability),
+        ("trip_correlation", float(np.corrcoef(values["inc_trip_mv"], values["dec_trip_mv"])[0, 1])),
+        ("gain_mean", float(np.mean(values["gain"]))),
     ]
 
 

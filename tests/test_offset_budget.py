@@ -193,3 +193,13 @@ def test_group_file_missing_or_garbled_fails(tmp_path):
         path.write_text(text)
         with pytest.raises(events.MeasureError):
             offset_budget.read_groups(path)
+
+
+def test_mim_capacitor_is_listed_without_a_draw():
+    text = read_case("offset_cell.spice").replace(
+        "xrl1 vdd", "xclead dp dn sky130_fd_pr__cap_mim_m3_1 w=7 l=7\nxrl1 vdd", 1)
+    found = offset_budget.devices(text)
+    lead = next(device for device in found if device.name == "xclead")
+    assert lead.model == "cap_mim_m3_1"
+    assert offset_budget.draws(lead) == []
+    assert "xclead dp dn sky130_fd_pr__cap_mim_m3_1" in offset_budget.instrumented(text, found)

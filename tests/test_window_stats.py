@@ -1,4 +1,5 @@
 import os
+import shutil
 import sys
 
 import pytest
@@ -9,12 +10,13 @@ import window_stats  # noqa: E402
 
 
 def write_samples(folder, rows, corner="tt"):
-    """One folder per sample with the window deck's three figures in its log."""
+    """One folder per sample with the window deck's three figures and the gain probe's gain in their logs."""
     for number, (inc, dec, window) in enumerate(rows, start=1):
         sample = folder / f"{corner}_sample_{number}"
         sample.mkdir()
         (sample / "window.log").write_text(f"Circuit: window\ninc_trip_mv = {inc}\ndec_trip_mv = {dec}\n"
                                            f"window_mv = {window}\n")
+        (sample / "gain_probe.log").write_text(f"Circuit: gain probe\ngain = {0.6 + 0.01 * number}\n")
 
 
 ROWS = [(15.0, -16.0, 48.0), (16.0, -14.0, 50.0), (17.0, -18.0, 52.0), (18.0, -12.0, 54.0)]
@@ -64,6 +66,8 @@ def test_summary_of_samples(tmp_path):
     assert figures["window_low_mv"] == pytest.approx(51.0 - 3 * 2.5819889, rel=1e-6)
     assert figures["window_high_mv"] == pytest.approx(51.0 + 3 * 2.5819889, rel=1e-6)
     assert figures["variance_ratio"] == pytest.approx(4.0)
+    assert figures["gain_mean"] == pytest.approx(0.625)
+    assert figures["trip_correlation"] == pytest.approx(0.4)
 
     first = dict(window_stats.summary(values, first=3))
     assert first["samples"] == 3
@@ -91,8 +95,7 @@ def test_missing_folder_or_too_few_samples_fail(tmp_path):
 
 def test_gap_in_samples_fails(tmp_path):
     write_samples(tmp_path, ROWS)
-    (tmp_path / "tt_sample_2" / "window.log").unlink()
-    (tmp_path / "tt_sample_2").rmdir()
+    shutil.rmtree(tmp_path / "tt_sample_2")
     with pytest.raises(events.MeasureError, match="not numbered"):
         window_stats.read_samples(tmp_path)
 
@@ -119,8 +122,23 @@ def test_garbled_sample_log_fails(tmp_path, old, new, message):
         window_stats.read_samples(tmp_path)
 
 
-def test_sample_without_log_fails(tmp_path):
+@pytest.mark.parametrize("name", ["window.log", "gain_probe.log"])
+def test_sample_without_log_fails(tmp_path, name):
     write_samples(tmp_path, ROWS)
-    (tmp_path / "tt_sample_4" / "window.log").unlink()
+    (tmp_path / "tt_sample_4" / name).unlink()
     with pytest.raises(events.MeasureError, match="no such file"):
         window_stats.read_samples(tmp_path)
+
+
+def test_garbled_gain_fails(tmp_path):
+    write_samples(tmp_path, ROWS)
+    path = tmp_path / "tt_sample_2" / "gain_probe.log"
+    path.write_text(path.read_text().replace("gain = ", "gain = x"))
+    with pytest.raises(events.MeasureError, match="gain"):
+        window_stats.read_samples(tmp_path)
+
+
+def test_correlated_trips(tmp_path):
+    write_samples(tmp_path, [(15.0, -16.0, 48.0), (16.0, -15.0, 50.0), (17.0, -14.0, 52.0)])
+    _, values = window_stats.read_samples(tmp_path)
+    assert dict(window_stats.summary(values))["trip_correlation"] == pytest.approx(1.0)
