@@ -149,7 +149,7 @@ A candidate run shows how the tool is used on a trial file: the landed cell with
 Window bench over 100 samples
 -----------------------------
 
-Command ``make window-samples`` (the window bench through the gain probe, ``--schematic --samples 100`` at tt), cells of commit 5e0e06a, on the schematic. It ran at commit 3067471 one process at a time, and again at commit a49e6c5 with two processes in 3.7 minutes, with the same figures. The trip correlation and the mean gain were added to the statistics after that run and were read from its logs by the statistics script of the commit that adds them. Samples 1 to 30 have the seeds of CI's 30 and reproduce its figures.
+Command ``make window-samples`` (the window bench through the gain probe, ``--schematic --samples 100`` at tt), cells of commit 5e0e06a, on the schematic. It ran at commit 3067471 one process at a time, and again at commit a49e6c5 with two processes in 3.7 minutes, with the same figures. The trip correlation and the mean gain were added to the statistics after that run and were read from its logs by the statistics script of commit 1eefab7. Samples 1 to 30 have the seeds of CI's 30 and reproduce its figures.
 
 .. list-table::
    :header-rows: 1
@@ -188,7 +188,7 @@ Command ``make window-samples`` (the window bench through the gain probe, ``--sc
      - 0.644
      - 0.644
 
-The 1.6 times difference in sigma between the two comparators that the 30 samples showed is chance. Over 100 samples the ratio of the variances is 1.23, which equal variances give 30 percent of the time, and both 95 percent intervals contain both sigmas. The first 30 alone would have passed a 5 percent test, so a 30-sample sigma must not be used to tell the two comparators apart. The two are the same cell with their inputs swapped, and the budget gives them the same sigma.
+The 1.6 times difference in sigma between the two comparators that the 30 samples showed is chance. Over 100 samples the ratio of the variances is 1.23, which equal variances give 30 percent of the time, and both 95 percent intervals contain both sigmas. The first 30 alone give a probability of 0.018, under the usual 5 percent, so a 30-sample sigma must not be used to tell the two comparators apart. The two are the same cell with their inputs swapped, so their budgets are the same.
 
 The budget's 3.36 mV lies within both intervals, 3 percent above the pooled 3.25 mV of the 100 samples. The plain constants' 2.99 mV lies just below the dec interval. The inc and dec trips are almost uncorrelated, so the budget predicts a window sigma of sqrt(2) times 3.36 mV over the mean gain of 0.644, which is 7.4 mV, against the 6.9 mV measured. The bias and frontend also mismatch in the window bench, and their part is not in the budget.
 
