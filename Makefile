@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 # The benches' post scripts call python3, so the project's environment comes first on the path.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all layout layout-plot sim test logic check crossed flow model-sweep clean
+.PHONY: all layout layout-plot sim test logic check crossed flow model-sweep delay-budget clean
 
 all: build/selftest.vvp
 
@@ -62,3 +62,17 @@ model-sweep: all layout $(VENV)/installed
 
 clean:
 	rm -rf build
+
+# Stage delays of the comparator at ss, schematic and extracted, outside CI. A candidate cell is
+# budgeted with COMPARATOR=path/to/cell.spice, and with COMPARATOR_LAYOUT=path/to/cell.gds once drawn.
+COMPARATOR ?= cells/comparator.spice
+COMPARATOR_LAYOUT ?= build/layout/comparator.gds
+BUDGET := signoff/budget/comparator_delay.toml
+BUDGET_VARS := -D schematic=$(COMPARATOR) -D layout=$(COMPARATOR_LAYOUT)
+BUDGET_LOG := spec/budget/ss_n20C_1v62/command.log
+
+delay-budget: all layout $(VENV)/installed
+	signoff sim $(BUDGET) budget --corner ss_n20C_1v62 --schematic $(BUDGET_VARS) --out build/budget/schematic
+	signoff sim $(BUDGET) budget --corner ss_n20C_1v62 $(BUDGET_VARS) --out build/budget/extracted
+	signoff extract $(BUDGET) comparator $(BUDGET_VARS) --out build/budget/extract
+	$(PYTHON) benches/delay_budget.py --report build/budget/schematic/$(BUDGET_LOG) build/budget/extracted/$(BUDGET_LOG) build/extracted/comparator.spice
