@@ -64,15 +64,21 @@ clean:
 	rm -rf build
 
 # Stage delays of the comparator at ss, schematic and extracted, outside CI. A candidate cell is
-# budgeted with COMPARATOR=path/to/cell.spice, and with COMPARATOR_LAYOUT=path/to/cell.gds once drawn.
+# budgeted with COMPARATOR=path/to/cell.spice, and with COMPARATOR_LAYOUT=path/to/cell.gds once it is
+# drawn. COMPARATOR_LAYOUT= (empty) gives the schematic column alone.
 COMPARATOR ?= cells/comparator.spice
 COMPARATOR_LAYOUT ?= build/layout/comparator.gds
 BUDGET := signoff/budget/comparator_delay.toml
-BUDGET_VARS := -D schematic=$(COMPARATOR) -D layout=$(COMPARATOR_LAYOUT)
+BUDGET_VARS := -D schematic=$(COMPARATOR) -D layout=$(or $(COMPARATOR_LAYOUT),build/layout/comparator.gds)
 BUDGET_LOG := spec/budget/ss_n20C_1v62/command.log
 
 delay-budget: all layout $(VENV)/installed
 	signoff sim $(BUDGET) budget --corner ss_n20C_1v62 --schematic $(BUDGET_VARS) --out build/budget/schematic
+ifeq ($(COMPARATOR_LAYOUT),)
+	$(PYTHON) benches/delay_budget.py --schematic build/budget/schematic/$(BUDGET_LOG)
+else
 	signoff sim $(BUDGET) budget --corner ss_n20C_1v62 $(BUDGET_VARS) --out build/budget/extracted
 	signoff extract $(BUDGET) comparator $(BUDGET_VARS) --out build/budget/extract
-	$(PYTHON) benches/delay_budget.py --report build/budget/schematic/$(BUDGET_LOG) build/budget/extracted/$(BUDGET_LOG) build/extracted/comparator.spice
+	$(PYTHON) benches/delay_budget.py --schematic build/budget/schematic/$(BUDGET_LOG) \
+		--extracted build/budget/extracted/$(BUDGET_LOG) --netlist build/extracted/comparator.spice
+endif

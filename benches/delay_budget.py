@@ -26,6 +26,7 @@ SIGNALS = {
     "out": ("v(out)", True),
 }
 STAGES = [
+    ("threshold", "node from Vt to its static trip", "vt", "node"),
     ("pair", "signal pair to its drains (dn - dp)", "node", "drains"),
     ("cascode", "cascodes and loads (neg - pos)", "drains", "preamplifier"),
     ("second", "second stage (sense)", "preamplifier", "sense"),
@@ -111,12 +112,13 @@ def first_crossing(time, value, level, rising, start, stop):
 def stage_times(ramp, levels, vt, start=RAMP_START, stop=RAMP_END):
     """Crossing time of every signal and the share of each stage, in seconds.
 
-    The node's level is Vt, as in the comparator bench, and out's is half supply."""
-    levels = dict(levels, node=vt)
+    The chain starts where the node crosses Vt, as in the comparator bench, so the systematic threshold
+    error is a stage of its own. At the trip, out is at half supply."""
     crossed = {}
-    for name, (_, rising) in SIGNALS.items():
+    for name, (_, rising) in [("vt", SIGNALS["node"]), *SIGNALS.items()]:
+        column, level = ("node", vt) if name == "vt" else (name, levels[name])
         try:
-            crossed[name] = first_crossing(ramp["time"], ramp[name], levels[name], rising, start, stop)
+            crossed[name] = first_crossing(ramp["time"], ramp[column], level, rising, start, stop)
         except MeasureError as error:
             raise MeasureError(f"{name}: {error}")
     shares = {key: crossed[output] - crossed[source] for key, _, source, output in STAGES}
@@ -170,8 +172,8 @@ def capacitance(value):
 
 
 def wiring(lines):
-    """Extracted capacitance on each net (to ground, supplies and other nets together), in farads."""
-    totals = {}
+    """Extracted capacitance between every pair of nets, as {net: {other net: farads}}."""
+    pairs = {}
     for line in lines:
         words = line.split()
         if words[0][0].lower() != "c":
@@ -181,9 +183,11 @@ def wiring(lines):
         value = capacitance(words[3])
         if value < 0:
             raise MeasureError(f"capacitor line {line!r} is negative")
-        for net in words[1:3]:
-            totals[net] = totals.get(net, 0.0) + value
-    return totals
+        first, second = words[1:3]
+        for net, other in ((first, second), (second, first)):
+            pairs.setdefault(net, {})
+            pairs[net][other] = pairs[net].get(other, 0.0) + value
+    return pairs
 
 
 def device_probes(lines):
@@ -220,10 +224,13 @@ def device_capacitance(probes, log):
         if len(values) != 1:
             raise MeasureError(f"{probe} printed {len(values)} times, once expected")
         try:
-            value = abs(float(values[0]))
+            value = float(values[0])
         except ValueError:
             raise MeasureError(f"{probe} reads {values[0]!r}")
         totals[net] = totals.get(net, 0.0) + value
+    negative = [net for net, total in totals.items() if not total >= 0]
+    if negative:
+        raise MeasureError(f"device capacitance of {negative[0]} is {totals[negative[0]]:g} F")
     return totals
 
 
@@ -340,10 +347,10 @@ def bench():
     print(f"comparator netlist: {'extracted' if extracted else 'schematic'}")
     report("node_slope_mv_ns", node_slope(ramp) * 1e-6)
     for name in SIGNALS:
-        report(f"level_{name}_mv", 1e3 * (vt if name == "node" else levels[name]))
+        report(f"level_{name}_mv", 1e3 * levels[name])
     for key, _, _, _ in STAGES:
         report(f"{key}_ns", 1e9 * shares[key])
-    report("total_ns", 1e9 * (crossed["out"] - crossed["node"]))
+    report("total_ns", 1e9 * (crossed["out"] - crossed["vt"]))
     if probes:
         totals = device_capacitance(probes, log)
         for net in NETS:
@@ -369,33 +376,51 @@ def run_figures(path):
     return figures
 
 
-def table(schematic, extracted, wires):
-    """The stage table and the net table as text."""
-    rows = ["| stage | schematic, ns | extracted, ns | added, ns |", "|---|---|---|---|"]
-    for key, title, _, _ in STAGES:
-        rows.append(f"| {title} | {schematic[f'{key}_ns']:.3f} | {extracted[f'{key}_ns']:.3f} | "
-                    f"{extracted[f'{key}_ns'] - schematic[f'{key}_ns']:+.3f} |")
-    rows.append(f"| node crossing Vt to out at half supply | {schematic['total_ns']:.3f} | {extracted['total_ns']:.3f} | "
-                f"{extracted['total_ns'] - schematic['total_ns']:+.3f} |")
-    rows += ["", "| net | device, fF | extracted wiring, fF |", "|---|---|---|"]
+def table(schematic, extracted=None, wires=None):
+    """The stage table and the net table as text. Without an extracted run only the schematic column is given."""
+    if extracted is None:
+        rows = ["| stage | schematic, ns |", "|---|---|"]
+        rows += [f"| {title} | {schematic[f'{key}_ns']:.3f} |" for key, title, _, _ in STAGES]
+        rows.append(f"| node crossing Vt to out at half supply | {schematic['total_ns']:.3f} |")
+    else:
+        rows = ["| stage | schematic, ns | extracted, ns | added, ns |", "|---|---|---|---|"]
+        for key, title, _, _ in [*STAGES, ("total", "node crossing Vt to out at half supply", None, None)]:
+            rows.append(f"| {title} | {schematic[f'{key}_ns']:.3f} | {extracted[f'{key}_ns']:.3f} | "
+                        f"{round(extracted[f'{key}_ns'] - schematic[f'{key}_ns'], 3) + 0.0:+.3f} |")
+
+    rows += ["", "| net | device, fF | wiring, fF | to vss and vdd, fF | largest coupling, fF |", "|---|---|---|---|---|"]
     for net in NETS:
         device = schematic.get(f"device_{net}_ff")
-        rows.append(f"| {net} | {'' if device is None else f'{device:.1f}'} | {1e15 * wires.get(net, 0.0):.2f} |")
+        others = (wires or {}).get(net, {})
+        supplies = sum(value for other, value in others.items() if other in ("vss", "vdd"))
+        coupled = {other: value for other, value in others.items() if other not in ("vss", "vdd")}
+        largest = max(coupled, key=coupled.get) if coupled else None
+        total = "" if wires is None else f"{1e15 * sum(others.values()):.2f}"
+        rows.append(f"| {net} | {'' if device is None else f'{device:.1f}'} | {total} | "
+                    f"{'' if wires is None else f'{1e15 * supplies:.2f}'} | "
+                    f"{'' if largest is None else f'{1e15 * coupled[largest]:.2f} to {largest}'} |")
     return "\n".join(rows)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Stage delays of one comparator on the slow ramp of the comparator bench.")
-    parser.add_argument("--report", nargs=3, metavar=("SCHEMATIC_LOG", "EXTRACTED_LOG", "EXTRACTED_NETLIST"),
-                        help="print the stage and net tables from two runs' logs and the extracted cell")
+    parser.add_argument("--schematic", metavar="LOG", help="print the tables from the command log of a schematic run")
+    parser.add_argument("--extracted", metavar="LOG", help="command log of the extracted run, for a second column")
+    parser.add_argument("--netlist", metavar="SPICE", help="extracted comparator, for the wiring on each net")
     args = parser.parse_args(argv)
     try:
-        if args.report:
-            schematic_log, extracted_log, netlist = args.report
-            if not os.path.isfile(netlist):
-                raise MeasureError(f"{netlist}: no such file")
-            wires = wiring(subckt_lines(Path(netlist).read_text(), "comparator"))
-            print(table(run_figures(schematic_log), run_figures(extracted_log), wires))
+        if args.schematic:
+            if bool(args.extracted) != bool(args.netlist):
+                raise MeasureError("an extracted run needs its netlist, and a netlist its run")
+            extracted = wires = None
+            if args.extracted:
+                if not os.path.isfile(args.netlist):
+                    raise MeasureError(f"{args.netlist}: no such file")
+                wires = wiring(subckt_lines(Path(args.netlist).read_text(), "comparator"))
+                extracted = run_figures(args.extracted)
+            print(table(run_figures(args.schematic), extracted, wires))
+        elif args.extracted or args.netlist:
+            raise MeasureError("a report needs the schematic run")
         else:
             bench()
     except MeasureError as error:
