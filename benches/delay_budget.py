@@ -236,7 +236,7 @@ def device_capacitance(probes, log):
 
 # DECK
 
-def deck(netlist_lines, probes, header, netlist):
+def deck(probes, header, netlist):
     """The comparator bench's circuit with a control section that writes the trip sweep and the slow ramp."""
     text = (ROOT / "benches" / "comparator.sp").read_text()
     if text.count("\n.control") != 1:
@@ -338,7 +338,7 @@ def bench():
     extracted = any(line[0].lower() == "c" for line in lines)
     probes = [] if extracted else device_probes(lines)
 
-    log = simulate(folder, deck(lines, probes, os.environ["SIGNOFF_HEADER"], netlist))
+    log = simulate(folder, deck(probes, os.environ["SIGNOFF_HEADER"], netlist))
     vt = events.figure(log, "vt")
     levels = trip_levels(read_columns(folder / "trip.txt", "v-sweep"))
     ramp = read_columns(folder / "ramp.txt", "time")

@@ -175,7 +175,7 @@ Loop delay with and without the drawn wiring
      - 0.423
      - 0.124
 
-Against the revised budgets (bustle-delta architecture, Second revision: the drawn comparator, Revised budgets), which allow at most 2.8 ns extracted, at most 0.55 ns added by the extraction, so at most 2.25 ns on the schematic:
+The revised budgets (bustle-delta architecture, Second revision: the drawn comparator, Revised budgets) allow at most 2.8 ns extracted and at most 0.55 ns added by the extraction, so at most 2.25 ns on the schematic. Against them:
 
 - The extraction adds 0.755 ns on the worst event, 0.205 ns over its 0.55 ns budget. About 0.12 ns of it is between the comparator output and the DAC reversal (the drawn commutator and the wiring on out), and roughly the remaining 0.63 ns is in the comparator, which on the comparator bench's 3.1 mV/ns ramp adds 0.70 ns.
 - If the commutator's part stays at 0.12 ns, the comparator's own adder must come down to about 0.43 ns in the loop, which is roughly the copy stage's 0.29 ns or the preamplifier's 0.34 ns removed.

@@ -100,6 +100,8 @@ Two commands:
 
 `make layout-plot` redraws doc/commutator_layout.png and doc/comparator_layout.png from the built layouts with KLayout's Python module, which the Python in $PYTHON_EXE provides.
 
+`make delay-budget` splits the comparator's delay on the slow ramp of the comparator bench by stage at ss, on the schematic and on the extracted layout, and lists the extracted wiring on each net, outside CI. `COMPARATOR=` and `COMPARATOR_LAYOUT=` point it at a candidate cell. The note Comparator delay budget holds the tables and the loop delay with and without the drawn wiring.
+
 `make crossed` runs the short benches at four corners that the sign-off corners do not reach (slow transistors hot, fast transistors cold, and the passives crossed against the transistors), outside CI.
 
 `make flow` takes the self-test controller through the stock OpenROAD flow on sky130hd into build/flow, as the flow bench of `signoff run` does: Yosys with read_slang, placement, clock trees, routing and KLayout's DRC, then OpenSTA on the routed layout with the ss_n40C_1v60 and ff_n40C_1v95 libraries and a 5 % derate. The flow's own LVS is not run, because it fails as installed (doc/flow.rst). The flow line of the results table comes from `signoff sim signoff/bustle_delta.toml flow` on a fresh clone of the commit that added the flow bench, and its ss and ff columns are those two libraries.
@@ -116,11 +118,11 @@ The project needs `signoff`, the sign-off command of this machine, together with
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the core that joins them |
 | layout/ | Magic scripts of the drawn blocks (the commutator and the comparator), built into build/layout/, and the script that draws their pictures in doc/ |
-| benches/ | ngspice decks, the gain probe and the script that runs it ahead of the tracking, wakeup and window decks (probe_first.py), the event measurements (events.py), the model bench (model_bench.py) and the plot script |
+| benches/ | ngspice decks, the gain probe and the script that runs it ahead of the tracking, wakeup and window decks (probe_first.py), the event measurements (events.py), the comparator's stage delays (delay_budget.py), the model bench (model_bench.py) and the plot script |
 | rtl/ | the self-test controller |
 | model/ | the real-number model, its testbench, the SNDR script and the model sweep |
 | flow/ | the controller's OpenROAD flow: settings, constraints, the script that runs it and reads its reports |
 | xschem/ | the core's symbol, its schematic of block symbols and the Netgen comparison |
-| signoff/ | the configurations (the converter, the drawn commutator and the drawn comparator), the locked limits, the pending list, and the crossed-corner configuration in signoff/crossed/ |
+| signoff/ | the configurations (the converter, the drawn commutator and the drawn comparator), the locked limits, the pending list, the crossed-corner configuration in signoff/crossed/ and the delay budget's in signoff/budget/ |
 | tests/ | pytest tests of the measurements with their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | the datasheet with its template and generator, design review, design notes, notes on the controller's bench and flow, the model note with its sweeps, CPU times, and the plots |
+| doc/ | the datasheet with its template and generator, design review, design notes, notes on the controller's bench and flow, the model note with its sweeps, the comparator's delay budget, CPU times, and the plots |
