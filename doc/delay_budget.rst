@@ -144,11 +144,66 @@ The wiring column is the extracted capacitance from ``signoff extract`` of the d
 
 What the two tables show together:
 
-- The pair drains carry 26 fF of wiring against 33 fF of devices. Each of dp and dn joins the signal pair, the threshold array's two drain devices and the cascode, drawn as seven devices, and the pair stage gains 0.19 ns. A tighter placement of those devices around a short drain strap is the largest single layout item.
+- The pair drains carry 26 fF of wiring against 33 fF of devices. Each of dp and dn joins the signal pair, the threshold array's two drain devices and the cascode, drawn as seven devices, and the pair stage gains 0.19 ns. Per femtofarad it is the cheapest wiring in the cell (see below).
 - fall carries 3.7 fF of wiring against 3.6 fF of devices on an 86 kOhm load, so its RC doubles and the copy stage gains 0.29 ns. pos and neg gain 5 fF on 7.7 fF behind 28 kOhm, which is the 0.16 ns of the cascode stage.
 - sense and rise also gain about their own device capacitance in wiring, yet the two stages together gain only 0.01 ns.
 - left carries the most wiring after the drains (8.9 fF), but it lies off the signal path.
 - The node inputs (inp, inn) carry under 5 fF of wiring, which is small beside about 75 fF of gate.
+
+Wiring on one net at a time
+---------------------------
+
+To tell which nets' wiring costs the time, trial copies of the schematic each got the total extracted wiring of one net (or of one pair of nets) as a single capacitor to vss, and ran as candidates with ``signoff sim signoff/budget/comparator_delay.toml budget --corner ss_n20C_1v62 --schematic -D schematic=TRIAL`` on commit 00bbe2e. The copies were not committed. A lumped capacitor to vss treats coupling as if the other net stood still, so the figures are an attribution, not a second extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - wiring added
+     - fF
+     - total, ns
+     - added, ns
+   * - none (schematic)
+     -
+     - 2.374
+     -
+   * - fall
+     - 3.7
+     - 2.629
+     - 0.254
+   * - pos and neg
+     - 5.0 each
+     - 2.544
+     - 0.170
+   * - dp and dn
+     - 25.8 and 25.4
+     - 2.545
+     - 0.171
+   * - sense
+     - 5.3
+     - 2.542
+     - 0.168
+   * - out
+     - 2.4
+     - 2.423
+     - 0.049
+   * - rise
+     - 2.8
+     - 2.408
+     - 0.034
+   * - inp and inn
+     - 4.8 and 4.3
+     - 2.374
+     - 0.000
+   * - left
+     - 8.9
+     - 2.318
+     - -0.057
+   * - sense, rise and left together
+     -
+     - 2.516
+     - 0.142
+
+The single nets add up to 0.79 ns against the 0.70 ns of the full extraction. Per femtofarad, fall costs about 0.07 ns, sense about 0.03 ns and pos and neg together about 0.017 ns, while dp and dn cost under 0.004 ns each. The redraw should therefore shorten fall and sense first, then pos and neg, and only then the large drain nets. Note that capacitance on left makes the comparator faster, so moving wiring from sense to left, or keeping left long, costs nothing.
 
 Loop delay with and without the drawn wiring
 --------------------------------------------
