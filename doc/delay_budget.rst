@@ -22,7 +22,7 @@ The bench reuses the circuit of the comparator bench unchanged (same input netwo
 Stage table
 -----------
 
-``make delay-budget`` at ss_n20C_1v62 on commit e6c9a07, whose comparator is that of commit 5e0e06a. The node moved at 3.07 mV/ns in both runs, and the totals are those of the comparator bench (2.37 ns on the schematic without wire loads, 3.07 ns extracted).
+``make delay-budget`` at ss_n20C_1v62 on commit e6c9a07, whose comparator is that of commit 5e0e06a. The node moved at 3.07 mV/ns in both runs, and the totals agree with the comparator bench's slow_delay_ns as the architecture gives it (2.37 ns on the schematic without wire loads, 3.07 ns extracted).
 
 .. list-table::
    :header-rows: 1
@@ -203,7 +203,7 @@ To tell which nets' wiring costs the time, trial copies of the schematic each go
      - 2.516
      - 0.142
 
-The single nets add up to 0.79 ns against the 0.70 ns of the full extraction. Per femtofarad, fall costs about 0.07 ns, sense about 0.03 ns and pos and neg together about 0.017 ns, while dp and dn cost under 0.004 ns each. The redraw should therefore shorten fall and sense first, then pos and neg, and only then the large drain nets. Note that capacitance on left makes the comparator faster, so moving wiring from sense to left, or keeping left long, costs nothing.
+The single nets add up to 0.79 ns against the 0.70 ns of the full extraction. Per femtofarad, fall costs about 0.07 ns, sense about 0.03 ns and pos and neg together about 0.017 ns, while dp and dn cost under 0.004 ns each. The redraw should therefore shorten fall and sense first, then pos and neg, and only then the large drain nets. Note that capacitance on left makes the comparator slightly faster, so wiring on left need not be shortened.
 
 Loop delay with and without the drawn wiring
 --------------------------------------------
