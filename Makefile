@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 # The benches' post scripts call python3, so the project's environment comes first on the path.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all layout layout-plot sim test logic check crossed flow model-sweep clean
+.PHONY: all layout layout-plot sim test logic check crossed power-map flow model-sweep clean
 
 all: build/selftest.vvp
 
@@ -49,6 +49,10 @@ check: all layout test
 # Crossed corners, outside CI
 crossed: all layout $(VENV)/installed
 	signoff run signoff/crossed/corners.toml
+
+# Supply current of each block at tt under the tracking stimulus, outside CI
+power-map: all layout $(VENV)/installed
+	signoff sim signoff/power/map.toml power_map --corner tt
 
 # Controller through the OpenROAD flow, into build/flow
 flow:

@@ -126,6 +126,16 @@ def excursions(time, value, level, hysteresis):
     return intervals
 
 
+def average(time, value, start, stop):
+    """Time average of a sampled waveform between start and stop, trapezoidal, ends interpolated."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"span {start:g} to {stop:g} s is not inside the run")
+    inner = (time > start) & (time < stop)
+    t = np.concatenate([[start], time[inner], [stop]])
+    v = np.concatenate([[np.interp(start, time, value)], value[inner], [np.interp(stop, time, value)]])
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (stop - start))
+
+
 def window(times, start, stop):
     times = np.asarray(times)
     return times[(times >= start) & (times <= stop)]

@@ -246,6 +246,24 @@ def test_startup_that_stops_early_fails(tmp_path):
     assert events.main(["startup", str(tmp_path / "startup.txt")]) == 1
 
 
+# TIME AVERAGE
+
+def test_average_of_a_ramp_interpolates_its_ends():
+    time = np.array([0.0, 1.0, 2.0, 4.0])
+    value = np.array([0.0, 1.0, 2.0, 4.0])
+    assert events.average(time, value, 0.5, 3.0) == pytest.approx(1.75)
+    assert events.average(time, value, 1.0, 2.0) == pytest.approx(1.5)
+
+
+def test_average_outside_the_run_fails():
+    time = np.array([0.0, 1.0, 2.0])
+    with pytest.raises(events.MeasureError, match="not inside"):
+        events.average(time, time, 0.5, 2.5)
+    with pytest.raises(events.MeasureError, match="not inside"):
+        events.average(time, time, 1.5, 1.0)
+
+
+
 # BAD INPUT
 
 def test_missing_table_fails(tmp_path):

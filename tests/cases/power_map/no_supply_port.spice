@@ -1,0 +1,3 @@
+.subckt top vdd vss in en a b
+xa vdd in a nosupply
+.ends
