@@ -16,10 +16,10 @@ rsp sp vinp 1k
 rsn sn vinn 1k
 
 * ERROR NODE, STEERING HELD BALANCED
-xbias vdd 0 en ib_inc ib_dec ib_cmfb ib_dac bias
+xbias vdd 0 en ib_inc ib_dec ib_cmfb ib_dac vdd_inc vdd_dec bias
 xfrontend vdd 0 vinp vinn vthp vthn short errp errn pg ib_cmfb frontend
-xinc vdd 0 errp errn vthp vthn ib_inc incout comparator
-xdec vdd 0 errn errp vthp vthn ib_dec decout comparator
+xinc vdd_inc 0 errp errn vthp vthn ib_inc incout comparator
+xdec vdd_dec 0 errn errp vthp vthn ib_dec decout comparator
 xcommutator vdd 0 vdd vdd errp errn pgr ib_dac q qb commutator
 cerrp errp 0 60f
 cerrn errn 0 60f

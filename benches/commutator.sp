@@ -12,7 +12,7 @@ ven en 0 {vdd}
 vshort short 0 0
 vthp vthp 0 {cm + vt / 2}
 vthn vthn 0 {cm - vt / 2}
-xbias vdd 0 en ib_inc ib_dec ib_cmfb ib_dac bias
+xbias vdd 0 en ib_inc ib_dec ib_cmfb ib_dac vdd_inc vdd_dec bias
 rinc ib_inc 0 100k
 rdec ib_dec 0 100k
 

@@ -13,16 +13,17 @@ comparator bench: inc comparator on the real error node, dec comparator as a loa
 .csparam overdrive = {overdrive}
 
 * SUPPLIES
-vdut vdd_dut 0 {vdd}
 vaux vdd_aux 0 {vdd}
 vhalf half 0 {vdd/2}
 vthp thp 0 {vcm+vt/2}
 vthn thn 0 {vcm-vt/2}
 
 * BIAS
-xbias vdd_aux 0 vdd_aux ib_inc ib_dec ib_cmfb ib_dac bias
+xbias vdd_aux 0 vdd_aux ib_inc ib_dec ib_cmfb ib_dac vdd_inc vdd_dec bias
 rcmfb ib_cmfb 0 100k
 rdac ib_dac 0 100k
+* The comparator under test is fed through its header, with its current read in series.
+vdut vdd_dut vdd_inc 0
 
 * INPUT NETWORK
 * Each source carries half of the differential signal: a step to 33 mV beyond the threshold, then
@@ -54,7 +55,7 @@ xrhn errn holdn 0 sky130_fd_pr__res_high_po w=0.35 l=320
 
 * COMPARATORS
 xinc vdd_dut 0 errp errn thp thn ib_inc out comparator
-xdec vdd_aux 0 errn errp thp thn ib_dec out_dec comparator
+xdec vdd_dec 0 errn errp thp thn ib_dec out_dec comparator
 
 * LATCH INPUT LOADS
 xlin latch_in out 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

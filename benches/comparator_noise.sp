@@ -15,7 +15,7 @@ vthp thp 0 {cm + vt / 2}
 vthn thn 0 {cm - vt / 2}
 
 * BIAS
-xbias vdd 0 vdd ib_inc ib_dec ib_cmfb ib_dac bias
+xbias vdd 0 vdd ib_inc ib_dec ib_cmfb ib_dac vdd_inc vdd_dec bias
 rcmfb ib_cmfb 0 100k
 rdac ib_dac 0 100k
 
@@ -27,8 +27,8 @@ vsplit errp cm dc 0 ac 1
 esplit errn cm errp cm -1
 
 * COMPARATORS
-xinc vdd 0 errp errn thp thn ib_inc set comparator
-xdec vdd 0 errn errp thp thn ib_dec rst comparator
+xinc vdd_inc 0 errp errn thp thn ib_inc set comparator
+xdec vdd_dec 0 errn errp thp thn ib_dec rst comparator
 
 * LATCH INPUT LOADS
 xlsn setb set 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -14,10 +14,10 @@ vset set 0 pwl(0 {vdd} 30n {vdd} 30.1n 0 50n 0 50.1n {vdd} 70n {vdd} 70.1n 0 90n
 vrst rst 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 30n 0 30.1n {vdd} 50n {vdd} 50.1n 0 70n 0 70.1n {vdd})
 
 * ERROR NODE WITH ITS LOADS
-xbias vdd 0 en ib_inc ib_dec ib_cmfb ib_dac bias
+xbias vdd 0 en ib_inc ib_dec ib_cmfb ib_dac vdd_inc vdd_dec bias
 xfrontend vdd 0 vinp vinn vthp vthn 0 errp errn pg ib_cmfb frontend
-xinc vdd 0 errp errn vthp vthn ib_inc incout comparator
-xdec vdd 0 errn errp vthp vthn ib_dec decout comparator
+xinc vdd_inc 0 errp errn vthp vthn ib_inc incout comparator
+xdec vdd_dec 0 errn errp vthp vthn ib_dec decout comparator
 xcommutator vdd 0 set rst errp errn pg ib_dac q qb commutator
 cerrp errp 0 60f
 cerrn errn 0 60f

@@ -25,10 +25,10 @@ vset set 0 pwl(0 {vdd} 25n {vdd} 25.1n 0 35n 0 35.1n {vdd} 55n {vdd} 55.1n 0 75n
 vrst rst 0 pwl(0 {vdd} 35n {vdd} 35.1n 0 55n 0 55.1n {vdd} 75n {vdd} 75.1n 0)
 
 * ERROR NODE WITH ITS LOADS
-xbias vdd 0 en ib_inc ib_dec ib_cmfb ib_dac bias
+xbias vdd 0 en ib_inc ib_dec ib_cmfb ib_dac vdd_inc vdd_dec bias
 xfrontend vdd 0 vinp vinn vthp vthn short errp errn pg ib_cmfb frontend
-xinc vdd 0 errp errn vthp vthn ib_inc incout comparator
-xdec vdd 0 errn errp vthp vthn ib_dec decout comparator
+xinc vdd_inc 0 errp errn vthp vthn ib_inc incout comparator
+xdec vdd_dec 0 errn errp vthp vthn ib_dec decout comparator
 xcommutator vdd 0 set rst errp errn pg ib_dac q qb commutator
 cerrp errp 0 60f $ wire load estimate
 cerrn errn 0 60f $ wire load estimate

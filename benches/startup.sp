@@ -34,7 +34,7 @@ cdec dec 0 50f
 * point gives the full DAC current that the converter's own bias must reach.
 vddr vddr 0 {vdd}
 vcmr cmr 0 {cm}
-xrbias vddr 0 vddr rib_inc rib_dec rib_cmfb rib_dac bias
+xrbias vddr 0 vddr rib_inc rib_dec rib_cmfb rib_dac rvdd_inc rvdd_dec bias
 xrcommutator vddr 0 vddr vddr cmr cmr vddr rib_dac rq rqb commutator
 rrinc rib_inc 0 100k
 rrdec rib_dec 0 100k

@@ -29,10 +29,10 @@ rdrivep drivep errp 200k
 rdriven driven errn 200k
 
 * ERROR NODE AND COMPARATORS
-xbias vdd 0 en ib_inc ib_dec ib_cmfb ib_dac bias
+xbias vdd 0 en ib_inc ib_dec ib_cmfb ib_dac vdd_inc vdd_dec bias
 xfrontend vdd 0 vinp vinn vthp vthn short errp errn pg ib_cmfb frontend
-xinc vdd 0 errp errn vthp vthn ib_inc incout comparator
-xdec vdd 0 errn errp vthp vthn ib_dec decout comparator
+xinc vdd_inc 0 errp errn vthp vthn ib_inc incout comparator
+xdec vdd_dec 0 errn errp vthp vthn ib_dec decout comparator
 cerrp errp 0 60f
 cerrn errn 0 60f
 cincout incout 0 5f

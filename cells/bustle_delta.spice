@@ -1,7 +1,7 @@
 .subckt bustle_delta vdd vss vinp vinn vthp vthn en short inc dec
 
 * BIAS
-xbias vdd vss en ib_inc ib_dec ib_cmfb ib_dac bias
+xbias vdd vss en ib_inc ib_dec ib_cmfb ib_dac vdd_inc vdd_dec bias
 
 * ERROR NODE
 xfrontend vdd vss vinp vinn vthp vthn short errp errn pg ib_cmfb frontend
@@ -10,8 +10,8 @@ cerrn errn vss 60f  $ wire load estimate
 cpg pg vss 10f      $ wire load estimate
 
 * COMPARATORS
-xinc vdd vss errp errn vthp vthn ib_inc set comparator
-xdec vdd vss errn errp vthp vthn ib_dec rst comparator
+xinc vdd_inc vss errp errn vthp vthn ib_inc set comparator
+xdec vdd_dec vss errn errp vthp vthn ib_dec rst comparator
 cset set vss 5f  $ wire load estimate
 crst rst vss 5f  $ wire load estimate
 

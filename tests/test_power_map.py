@@ -67,13 +67,15 @@ def test_probe_of_an_absent_instance_fails():
         split_case("top.spice", {"xmissing": "ib"})
 
 
-def test_the_converter_splits_into_its_blocks():
+def test_the_converter_splits_with_each_comparator_behind_the_bias():
     text = (ROOT / "cells" / "bustle_delta.spice").read_text()
     ports = power_map.cell_ports(sorted((ROOT / "cells").glob("*.spice")))
     ports.pop("bustle_delta")
     split, feeds, sources, probes = power_map.split_supplies(text, ports, power_map.PROBED_PINS)
     owners = power_map.parents(feeds, power_map.top_supply(text), power_map.instance_nets(text, ports))
     assert set(feeds) == set(power_map.LABELS)
+    assert owners["xinc"] == "xbias" and owners["xdec"] == "xbias"
+    assert feeds["xinc"] != feeds["xdec"]
     assert all(owners[name] is None for name in ("xbias", "xfrontend", "xcommutator", "xpulsegen"))
 
 

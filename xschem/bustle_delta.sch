@@ -22,6 +22,8 @@ C {lab_pin.sym} 100 0 0 1 {name=l4 lab=ib_inc}
 C {lab_pin.sym} 100 20 0 1 {name=l5 lab=ib_dec}
 C {lab_pin.sym} 100 40 0 1 {name=l6 lab=ib_cmfb}
 C {lab_pin.sym} 100 60 0 1 {name=l7 lab=ib_dac}
+C {lab_pin.sym} 100 80 0 1 {name=l65 lab=vdd_inc}
+C {lab_pin.sym} 100 100 0 1 {name=l66 lab=vdd_dec}
 C {frontend.sym} 0 300 0 0 {name=xfrontend}
 C {lab_pin.sym} -100 300 0 0 {name=l8 lab=vdd}
 C {lab_pin.sym} -100 320 0 0 {name=l9 lab=vss}
@@ -35,7 +37,7 @@ C {lab_pin.sym} 100 300 0 1 {name=l16 lab=errp}
 C {lab_pin.sym} 100 320 0 1 {name=l17 lab=errn}
 C {lab_pin.sym} 100 340 0 1 {name=l18 lab=pg}
 C {comparator.sym} 500 0 0 0 {name=xinc}
-C {lab_pin.sym} 400 0 0 0 {name=l19 lab=vdd}
+C {lab_pin.sym} 400 0 0 0 {name=l19 lab=vdd_inc}
 C {lab_pin.sym} 400 20 0 0 {name=l20 lab=vss}
 C {lab_pin.sym} 400 40 0 0 {name=l21 lab=errp}
 C {lab_pin.sym} 400 60 0 0 {name=l22 lab=errn}
@@ -44,7 +46,7 @@ C {lab_pin.sym} 400 100 0 0 {name=l24 lab=vthn}
 C {lab_pin.sym} 400 120 0 0 {name=l25 lab=ib_inc}
 C {lab_pin.sym} 600 0 0 1 {name=l26 lab=set}
 C {comparator.sym} 500 250 0 0 {name=xdec}
-C {lab_pin.sym} 400 250 0 0 {name=l27 lab=vdd}
+C {lab_pin.sym} 400 250 0 0 {name=l27 lab=vdd_dec}
 C {lab_pin.sym} 400 270 0 0 {name=l28 lab=vss}
 C {lab_pin.sym} 400 290 0 0 {name=l29 lab=errn}
 C {lab_pin.sym} 400 310 0 0 {name=l30 lab=errp}
