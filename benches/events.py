@@ -294,13 +294,22 @@ def selftest(path):
 
 
 def startup(path):
-    table = read_table(path, ["inc", "dec", "logic", "stop"])
+    table = read_table(path, ["inc", "dec", "logic", "stop", "supply", "off_start", "off_stop"])
     time = table["time"]
     stop, logic = constant(table, "stop"), constant(table, "logic")
     if time[-1] < stop:
         raise MeasureError(f"run ends at {time[-1] * 1e6:g} us, before {stop * 1e6:g} us")
     events = [len(window(crossings(time, table[name], logic / 2), stop - 0.5e-6, stop)) for name in ("inc", "dec")]
     report("events_min", sum(events))
+
+    # A start with en raised with the supply has no span with en low, and prints no off current.
+    off_start, off_stop = constant(table, "off_start"), constant(table, "off_stop")
+    if off_start == 0 and off_stop == 0:
+        return
+    off = -average(time, table["supply"], off_start, off_stop)
+    if off <= 0:
+        raise MeasureError(f"the supply takes {-off * 1e6:.3g} uA with en low instead of delivering it")
+    report("off_ua", off * 1e6)
 
 
 # WAKE-UP

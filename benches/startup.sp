@@ -7,7 +7,12 @@ startup: DAC bias current and events after a supply ramp, en with the supply or 
 .param tready = {ten > 0 ? tramp + ten : tramp * 1.62 / vdd}
 .param tstop = {tready + 2.5u}
 .param tend = {tstop + tail}
+* Supply current with en low is read over the second half of the wait, once the supply is up.
+.param toff_start = {ten > 0 ? tramp + ten / 2 : 0}
+.param toff_stop = {ten > 0 ? tramp + ten - 20n : 0}
 .csparam vdd = {vdd}
+.csparam toff_start = {toff_start}
+.csparam toff_stop = {toff_stop}
 .csparam tready = {tready}
 .csparam tstop = {tstop}
 
@@ -53,7 +58,7 @@ set full_current = "$&full"
 let full_ua = abs(full) * 1e6
 echo "full_ua = $&full_ua"
 
-save v(inc) v(dec) @m.xdut.xbias.xmodacp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmodacc.msky130_fd_pr__pfet_01v8[id]
+save v(inc) v(dec) i(vdd) @m.xdut.xbias.xmodacp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbias.xmodacc.msky130_fd_pr__pfet_01v8[id]
 run
 let dac = @m.xdut.xbias.xmodacp.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xbias.xmodacc.msky130_fd_pr__pfet_01v8[id]
 let ratio = dac / $full_current
@@ -68,7 +73,10 @@ echo "settle_us = $&settle"
 
 let logic = 0 * time + vdd
 let stop = 0 * time + tstop
-wrdata startup.txt v(inc) v(dec) logic stop
+let supply = i(vdd)
+let off_start = 0 * time + toff_start
+let off_stop = 0 * time + toff_stop
+wrdata startup.txt v(inc) v(dec) logic stop supply off_start off_stop
 rusage all
 .endc
 

@@ -229,19 +229,66 @@ def test_startup_counts_only_the_last_half_microsecond(tmp_path, capsys):
     inc = np.arange(0.105e-6, 2.7e-6, 20e-9)
     dec = inc + 10e-9
     columns = {"time": time, "inc": pulses(time, inc), "dec": pulses(time, dec),
-               "logic": np.full_like(time, 1.8), "stop": np.full_like(time, time[-1])}
+               "logic": np.full_like(time, 1.8), "stop": np.full_like(time, time[-1]), **no_off_span(time)}
     write_table(tmp_path / "startup.txt", columns)
     assert events.main(["startup", str(tmp_path / "startup.txt")]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     expected = np.count_nonzero(inc >= time[-1] - 0.5e-6) + np.count_nonzero(dec >= time[-1] - 0.5e-6)
     assert expected == 20
     assert float(figures["events_min"]) == expected
+    assert "off_ua" not in figures
 
 
 def test_startup_that_stops_early_fails(tmp_path):
     time = np.arange(0, 3e-6, 0.5e-9)
     columns = {"time": time, "inc": pulses(time, [2.8e-6]), "dec": pulses(time, [2.9e-6]),
-               "logic": np.full_like(time, 1.8), "stop": np.full_like(time, 3.2e-6)}
+               "logic": np.full_like(time, 1.8), "stop": np.full_like(time, 3.2e-6), **no_off_span(time)}
+    write_table(tmp_path / "startup.txt", columns)
+    assert events.main(["startup", str(tmp_path / "startup.txt")]) == 1
+
+
+# SUPPLY CURRENT WITH EN LOW
+
+def no_off_span(time):
+    return {"supply": np.full_like(time, -100e-6), "off_start": np.zeros_like(time), "off_stop": np.zeros_like(time)}
+
+
+def late_start(off_current):
+    """A start with en 1 us after a 0.1 us ramp: large current during the ramp and after en, off_current between."""
+    time = np.arange(0, 3.6e-6, 0.5e-9)
+    supply = np.where((time > 0.3e-6) & (time < 1.1e-6), -off_current(time), -150e-6)
+    inc = np.arange(1.3e-6, 3.5e-6, 20e-9)
+    return {"time": time, "inc": pulses(time, inc), "dec": pulses(time, inc + 10e-9),
+            "logic": np.full_like(time, 1.8), "stop": np.full_like(time, 3.5e-6), "supply": supply,
+            "off_start": np.full_like(time, 0.6e-6), "off_stop": np.full_like(time, 1.08e-6)}
+
+
+def test_off_current_is_the_mean_over_its_span_alone(tmp_path, capsys):
+    # 1 uA over the first half of the span and 3 uA over the second
+    columns = late_start(lambda time: np.where(time < 0.84e-6, 1e-6, 3e-6))
+    write_table(tmp_path / "startup.txt", columns)
+    assert events.main(["startup", str(tmp_path / "startup.txt")]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["off_ua"]) == pytest.approx(2.0, rel=2e-3)
+    assert float(figures["events_min"]) == 50
+
+
+def test_off_current_that_flows_into_the_supply_fails(tmp_path):
+    columns = late_start(lambda time: np.full_like(time, -1e-6))
+    write_table(tmp_path / "startup.txt", columns)
+    assert events.main(["startup", str(tmp_path / "startup.txt")]) == 1
+
+
+def test_off_span_beyond_the_run_fails(tmp_path):
+    columns = late_start(lambda time: np.full_like(time, 1e-6))
+    columns["off_stop"] = np.full_like(columns["time"], 4e-6)
+    write_table(tmp_path / "startup.txt", columns)
+    assert events.main(["startup", str(tmp_path / "startup.txt")]) == 1
+
+
+def test_startup_without_the_supply_column_fails(tmp_path):
+    columns = late_start(lambda time: np.full_like(time, 1e-6))
+    del columns["supply"]
     write_table(tmp_path / "startup.txt", columns)
     assert events.main(["startup", str(tmp_path / "startup.txt")]) == 1
 
