@@ -204,3 +204,11 @@ With both comparators extracted, each loop bench simulates about twice as many n
 The comparator's own configuration (DRC, LVS, extraction and its bench at three corners) took 1.5 to 2.5 min of wall time in three runs, 34 to 36 s of analysis a corner. With the second floorplan two runs took 1 min 27 s and 1 min 47 s of wall time and about 3 min 40 s of user CPU time, 21 to 26 s of analysis a corner, while another CI run used most of the machine. Its comparator bench alone took 53 to 83 s of user CPU time a corner with ``signoff sim``.
 
 One ``.ci/run`` on a fresh clone of commit 3777add, with both comparators extracted in every loop bench, an empty HOME and shared/ beside the clone, took 55 min 2 s of wall time, against about 30 minutes before the comparators were drawn. No other simulation of ours ran beside it. The converter's spec check alone took 3,024 s. CI is therefore well over the 30 minutes it aims at. The wakeup bench (fifteen starts with the gain probe) and the window bench (ninety mismatch runs) carry most of it, and neither has been cut down yet.
+
+Supply current with en low
+--------------------------
+
+The row supply_off reads the start-up bench's two starts with en 1 us after the supply, which the start-up and alive rows already run, so the bench runs no more starts than before. It now also saves the supply current and writes it to its table. With the comparators and the commutator extracted, its four starts took 687 s of analysis at tt and 624 s at ss in single runs with ``signoff sim`` (commit 714b1eb), each beside one other simulation of ours. The bench was not timed with the extracted cells before the change.
+
+The power map (``make power-map``) is outside CI. It runs the gain probe and the tracking deck at tt, 197 s of analysis in all.
+

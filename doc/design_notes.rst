@@ -927,13 +927,73 @@ Feed-forward bias of the DAC sources
 
    The start-up bench gives 0.72 to 0.73 us and 43 to 44 events over its four starts at tt, and 1.24 us at worst and 33 events at ss, against 1.19 us and 30 events in the first cut. The second copy of the DAC share adds gate load on pb and pc, which is the likely cause of the slower start. At tt the slope bench gives 11.86 mV/ns with g = 0.757, and the tracking bench 94.2 mV, no event fault and 247.7 uW against 234 uW before (schematic). Most of the extra power is the larger ib_cmfb and the replica. The self-test bench at tt reads 40.8 MHz with a count error of 0.25 with the pins driven, and 40.8 MHz and 0.74 with them open.
 
-   At the crossed corners ss, 85 C, 1.62 V and ff, -20 C, 1.98 V the en-low start settles its common mode 0.81 and 0.68 us after en (the deck with the node saved, schematic). The cmfb bench gives 68.6 to 73.2 degrees at 1.7 to 3.3 MHz and a node common mode of 0.899 to 0.907 V over the four crossings. With en low the supply current stays at leakage (1.9 nA at tt and 0.35 uA at ff in the operating point, as in the first cut).
+   At the crossed corners ss, 85 C, 1.62 V and ff, -20 C, 1.98 V the en-low start settles its common mode 0.81 and 0.68 us after en (the deck with the node saved, schematic). The cmfb bench gives 68.6 to 73.2 degrees at 1.7 to 3.3 MHz and a node common mode of 0.899 to 0.907 V over the four crossings. The operating point gave only leakage with en low (1.9 nA at tt and 0.35 uA at ff), but a transient does not, as the note Comparators powered with en low under Whole circuit describes.
 
 Whole circuit
 -------------
 
 Balanced steering shorts the node
    With set and rst both high, both steering switches conduct and join errp and errn through a few kOhm, so a balanced commutator cannot be used to measure the coupling gain or to sweep the node. The coupling gain is read instead from a copy of the node whose steering is forced up, down and up again against a -5 mV/ns input ramp (benches/gain_probe.inc).
+
+Comparators powered with en low
+   With the supply up and en low the converter drew 64.4 uA at tt, 43.7 uA at ss and 81.5 uA at ff. The bias was off, but each comparator's resistor-loaded stages hung from vdd with no switch and kept conducting. An operating point had shown only leakage, so the figure must come from a transient.
+
+   Each comparator now takes its supply through a pfet_01v8 header of its own in the bias block (xmhdrinc and xmhdrdec, w=40 l=0.35, on the outputs vdd_inc and vdd_dec), and an inverter of en of its own turns both off. One header per comparator keeps one comparator's current steps off the other's rail, and the comparator cell is unchanged. The length is 0.35 um because a w=20 l=0.15 device leaked 0.85 uA at ff, 85 C with 1.98 V across it, against 10 pA at l=0.35 and 18 pA for the header itself. At ss, -20 C with 45 uA the header drops 10 mV (single-device operating points, not committed).
+
+   The start-up bench now prints the supply current with en low (off_ua) for its starts with en 1 us after the supply, as the mean over the second half of that wait, and the row supply_off holds it to 2 uA at every corner. Figures are from ``signoff sim signoff/bustle_delta.toml startup --corner CORNER``, comparators and commutator extracted, on commit 19a5aaf with the measurement of commit 714b1eb added (before) and on commit 714b1eb (after):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - start
+        - tt
+        - ss
+        - ff
+      * - before, 0.1 us ramp
+        - 64.4 uA
+        - 43.7 uA
+        - 81.5 uA
+      * - after, 0.1 us ramp
+        - 0.024 uA
+        - 0.0045 uA
+        - 0.848 uA
+      * - after, 10 us ramp
+        - 0.015 uA
+        - 0.0027 uA
+        - 0.835 uA
+
+   What remains at ff is the other blocks' leakage. The 0.1 us ramp reads a little more than the 10 us ramp because some nodes are still settling 0.5 us after the supply.
+
+   The other start-up figures did not move. At tt the bias settles within 0.725 to 0.728 us with 60 to 61 events over the four starts, at ss within 1.148 to 1.242 us with 46 to 47 events, and at ff (the two starts with en 1 us later only) within 0.463 us with 73 events. The wake-up bench reads 0.727, 0, 0.721 and 0.715 us for the four supply starts and 0.680 us for the en-low start at tt, and 1.250, 0, 1.186 and 1.151 us and 1.069 us at ss, all within the 2 us rows. The wake-up bench was not run at ff, and the two starts with en at once were not run at ff on the start-up bench.
+
+   The comparator bench now feeds the comparator under test through its header and reads its current in series with it. At ss its figures moved by less than 1 percent:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - without header
+        - with header
+      * - delay, 6.9 mV/ns
+        - 2.751 ns
+        - 2.762 ns
+      * - delay, 3.1 mV/ns
+        - 3.071 ns
+        - 3.065 ns
+      * - delay, 14 mV/ns
+        - 2.598 ns
+        - 2.614 ns
+      * - delay, step
+        - 2.356 ns
+        - 2.371 ns
+      * - threshold error
+        - 0.500 mV
+        - 0.523 mV
+      * - current
+        - 43.83 uA
+        - 43.66 uA
+
+   The threshold error at ss was already over the 0.5 mV stretch row before the header.
 
 Operating point of the closed loop
    The first tracking run started with both latch outputs low, both steering switches off and the node at the supply. The common-mode loop slewed for hundreds of nanoseconds, the node fell out of range and the loop stopped after 0.25 us. Setting the latch and holding the node at its common mode for the operating point fixed tt, but at ss the held node left pg 0.2 V off its working level and the loop died after 0.1 us. The closed-loop decks now set only the latch for the operating point, the node rests against a rail with its common mode regulated, and the loop pulls it into the window within 0.2 us, ahead of the measured span.
