@@ -964,7 +964,7 @@ Comparators powered with en low
 
    What remains at ff is the other blocks' leakage. The 0.1 us ramp reads a little more than the 10 us ramp because some nodes are still settling 0.5 us after the supply.
 
-   The other start-up figures did not move. At tt the bias settles within 0.725 to 0.728 us with 60 to 61 events over the four starts, at ss within 1.148 to 1.242 us with 46 to 47 events, and at ff (the two starts with en 1 us later only) within 0.463 us with 73 events. The wake-up bench reads 0.727, 0, 0.721 and 0.715 us for the four supply starts and 0.680 us for the en-low start at tt, and 1.250, 0, 1.186 and 1.151 us and 1.069 us at ss, all within the 2 us rows. The wake-up bench was not run at ff, and the two starts with en at once were not run at ff on the start-up bench.
+   The start-up rows still hold. Over the four starts the bias settles at most 0.728 us after the supply or en at tt, with 60 to 61 events, and at most 1.242 us at ss, with 46 to 47 events. At ff the two starts with en 1 us later settle in 0.463 us with 73 events. The before runs of the 0.1 us start with en 1 us later settled within 0.001 us of the after runs at every corner. The wake-up bench reads 0.727, 0, 0.721 and 0.715 us for the four supply starts and 0.680 us for the en-low start at tt, and 1.250, 0, 1.186 and 1.151 us and 1.069 us at ss, all within the 2 us rows. The wake-up bench was not run at ff, and the two starts with en at once were not run at ff on the start-up bench.
 
    The comparator bench now feeds the comparator under test through its header and reads its current in series with it. At ss its figures moved by less than 1 percent:
 
