@@ -566,6 +566,82 @@ Trials not kept
    - Placing each side's three pair-row devices next to each other took only 1 fF off dp and dn (``signoff extract``). It was not simulated.
    - A short riser of its own from the PMOS sources' vdd track to the channel above them, so that this track stops at the sources, took 0.4 fF off left. The slow delay at ss went from 3.069 to 3.070 ns (comparator bench, extracted).
 
+Third revision
+~~~~~~~~~~~~~~
+
+The third revision was sized against the offset and delay budgets (doc/offset_budget.rst and doc/delay_budget.rst). The offset budget of the landed cell put 62 percent of the trip variance in the second stage, 27 percent of it in the sense-side PMOS source and its diode alone, because those devices (w=4 l=1 at 5 uA) had a higher gm than the second-stage pair they feed. The delay budget put about 1 ns of the 2.37 ns at ss in the preamplifier and about 1 ns in the copy stage and the output inverter. Three lines of attack were run. Figures come from the comparator bench with each candidate in place of cells/comparator.spice (``signoff sim ... --schematic``, no wire loads), from a screening deck that is not committed (one comparator with its node driven by ideal sources, a 1 mV gate source or a series voltage on each device in turn, sigmas from the plain constants), and, where named, from the offset budget, the window bench with CI's 30 seeds and the loop benches, all on the schematic.
+
+Delays are the comparator bench's 6.9, 3.1 and 14 mV/ns ramps and the 33 mV step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - candidate
+     - ss, ns
+     - ff, ns
+     - trip error tt / ss / ff, mV
+     - trip sigma at ss, mV
+   * - landed cell
+     - 2.03 / 2.37 / 1.80 / 1.60
+     - 1.42 / 1.43 / 1.37 / 1.10
+     - 0.03 / 0.50 / -0.26
+     - 3.54 (offset budget)
+   * - A, PMOS sources w=4 l=4, loads of twice the resistance hung from vdd, cascode gates at vdd, bias diode as two units in series
+     - 2.26 / 2.37 / 2.03 / 1.63
+     - 2.45 / 2.60 / 2.21 / 1.40
+     - -0.26 / -0.04 / -0.55
+     - 1.73 (screening)
+   * - B, A with a single bias diode (2.46 ns at 3.1 mV/ns) and 100, 150 and 200 fF lead capacitors from each node input to the opposite pair drain
+     - 3.1 mV/ns: 2.12, 1.96 and 1.80
+     - no figure, see below
+     - unchanged
+     - unchanged
+   * - V1, PMOS sources w=4 l=4, loads of 1.5 times, top resistor of 15 um
+     - 2.07 / 2.27 / 1.95 / 1.65
+     - 1.54 / 1.42 / 1.50 / 1.14
+     - not run / -0.13 / -0.98
+     - 2.02 (screening)
+   * - V4, as V1 with loads of 1.73 times and a top resistor of 8 um
+     - 2.18 / 2.36 / 2.04 / 1.67
+     - 1.67 / 1.59 / 1.61 / 1.17
+     - -0.43 / -0.07 / -0.87
+     - 2.13 (screening with the model's sigmas)
+   * - V4 with a second pair of w=4 l=1
+     - 3.1 mV/ns: 3.87
+     -
+     -
+     - 1.79
+   * - V4 with shunt-feedback and copy devices of w=2 l=0.6
+     - 3.1 mV/ns: 2.51
+     -
+     -
+     - 2.07
+   * - adopted, V4 with segmented loads and the bias diode as two units in series
+     - 2.16 / 2.33 / 2.02 / 1.66
+     - 1.67 / 1.60 / 1.60 / 1.17
+     - -0.41 / -0.08 / -0.80
+     - 2.13 (offset budget)
+   * - adopted, long threshold devices of w=24
+     - 3.1 mV/ns: 2.55
+     - 3.1 mV/ns: 1.84
+     - 0.13 / 0.44 / -0.23
+     -
+
+Higher preamplifier gain (attempt 12)
+   Lengthening the three PMOS sources from 1 to 4 um at the same width lowers their gm over current and halves their threshold sigma, so their share of the trip fell from 1.76 mV to 0.28 mV at ss. Doubling the load resistance doubles the preamplifier's gain and divides everything behind it by two. In A the top resistor was removed to keep the load's common mode, so the cascode gates sat at vdd. At ff, with the large PTAT tail current on 85 C resistors, the heavy side's load then dropped below its cascode source at full imbalance, the cascodes ran in triode and the 3.1 mV/ns delay at ff rose from 1.43 to 2.60 ns. A top resistor of 8 um keeps the cascode gates about 60 mV under vdd, and loads of 1.73 times keep the same common mode at pos and neg with a gain near 5. The adopted cell has these loads as two 25.5 um segments each.
+
+Lead capacitors (attempt 13)
+   A lead capacitor from each node input to the opposite pair drain made the comparator faster, by 0.34 ns at ss with 100 fF and 0.66 ns with 200 fF at 3.1 mV/ns, and the loop delay at ss was 2.36 ns with 150 fF against 2.76 ns for the landed cell (loopdelay bench). It broke the node's linearity. The pair drains move with the pair's current split, and once a cascode leaves saturation they follow the load, so the capacitor's far plate moves with the node. In the gain probe at ff the node's slope then grew by 35 percent across each steering phase with 100 fF, and the probe read a coupling gain of 0.87 with 100 fF and 1.20 with 200 fF, against 0.63 without. The comparator bench's 3.1 mV/ns ramp landed at 3.46 mV/ns at ff, outside its own check. Giving the threshold array its own cascodes, whose sources carry only the array's constant current, and tying the lead capacitors there made the node linear at ff. At tt and ss the 150 fF capacitors then loaded the node fully, the probe's node slope fell by 20 to 25 percent, and the comparator bench's coupling gain fell to 0.54 at ss and tt. That loss of coupling gain raises the input-referred offset by about 18 percent, and the bench's 33 mV step landed 35.0 mV beyond Vt at ss, outside its check. The lead capacitors were dropped.
+
+Area and trip tuning (attempt 14)
+   Area behind the preamplifier costs speed at the high-impedance nodes. A second pair of w=4 l=1 took the trip sigma at ss from 2.13 to 1.79 mV but the 3.1 mV/ns delay from 2.36 to 3.87 ns, and w=3 l=0.5 took 0.28 ns for 0.1 mV. Larger shunt-feedback and copy devices took 0.16 ns for 0.06 mV. Wider load resistors and a larger reference of the PMOS diode (w=8 l=4, 9.6 mV of trip error) did not help. At ss the window's lower edge binds, because Vt follows g at tt and g is about 4 percent higher at ss. Long threshold devices of w=24 move the trip by about +0.5 mV at every corner, which lifted the window at ss from 33.2..59.3 to 34.8..60.7 mV (window bench, CI's seeds, schematic), but they took 0.22 ns at ss and 0.24 ns at ff, so the tracking margin at ff would go. They were not adopted.
+
+Reference current
+   The comparator's bias diode is now two unit devices in series, so the bias block sends it 2.25 units in place of 5. A series pair of units mirrors into a single unit at about 2.24 times its current, not 2, so 2.5 units gave tail currents 12 percent high (61.3 against 57.1 uA a comparator at tt). With 2.25 units the comparator draws 57.4 uA at tt and the IP saves 5.5 uA. The reference of the PMOS diode was tried as a series pair as well, with the PMOS diode as a pair of w=4 l=4 devices, to save another 2.5 uA a comparator, but the two series ratios differ and the trip moved by -1.3 mV at tt and -2.4 mV at ff (screening deck), so it stays a single unit.
+
+Adopted revision on the schematic
+   The adopted cell has a trip sigma of 2.07 / 2.13 / 2.07 mV at tt / ss / ff (``make offset-budget``, model sigmas) against 3.36 / 3.54 / 3.32 mV for the landed cell. With CI's 30 seeds on the schematic the window spans 35.9..60.6 mV at tt, 33.2..59.3 at ss and 36.6..62.4 at ff. The tracking bench gives 57.8 / 58.9 / 61.8 mV with no event fault and 332.5 uW at tt, and the loopdelay bench 2.65 ns at ss (0.27 ns from the comparator output to the reversal), against 2.76 ns for the landed cell. These are schematic figures. The window at ss and the loop delay at ss still miss, the window by 1.8 mV at its lower edge and the loop delay by the 0.4 ns over the 2.25 ns schematic budget.
+
 Commutator and pulse generator
 ------------------------------
 
