@@ -102,6 +102,8 @@ Two commands:
 
 `make delay-budget` splits the comparator's delay on the slow ramp of the comparator bench by stage at ss, on the schematic and on the extracted layout, and lists the extracted wiring on each net, outside CI. `COMPARATOR=` and `COMPARATOR_LAYOUT=` point it at a candidate cell. The note Comparator delay budget holds the tables and the loop delay with and without the drawn wiring.
 
+`make power-map` runs the tracking stimulus at tt with each block on a supply source of its own and prints each block's current, the event rate and the charge per event, outside CI. The note Power map holds its tables.
+
 `make crossed` runs the short benches at four corners that the sign-off corners do not reach (slow transistors hot, fast transistors cold, and the passives crossed against the transistors), outside CI.
 
 `make offset-budget` gives each device's and each device group's share of the comparator's trip sigma at the error node, on the schematic at tt and ss_n20C_1v62 (`COMPARATOR=FILE` and `CORNERS=` budget a candidate cell). `make window-samples` runs the window bench over 100 mismatch samples at tt on the schematic and prints the trip and window statistics with an F test of the two comparators' variances. Both run outside CI, and doc/offset_budget.rst holds their results.
@@ -120,11 +122,11 @@ The project needs `signoff`, the sign-off command of this machine, together with
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the core that joins them |
 | layout/ | Magic scripts of the drawn blocks (the commutator and the comparator), built into build/layout/, and the script that draws their pictures in doc/ |
-| benches/ | ngspice decks, the gain probe and the script that runs it ahead of the tracking, wakeup and window decks (probe_first.py), the event measurements (events.py), the model bench (model_bench.py), the comparator's offset budget (offset_budget.py, its device groups in offset_groups.toml), the window statistics over many samples (window_stats.py), the comparator's stage delays (delay_budget.py) and the plot script |
+| benches/ | ngspice decks, the gain probe and the script that runs it ahead of the tracking, wakeup and window decks (probe_first.py), the event measurements (events.py), the model bench (model_bench.py), the comparator's offset budget (offset_budget.py, its device groups in offset_groups.toml), the window statistics over many samples (window_stats.py), the comparator's stage delays (delay_budget.py), the power map (power_map.py) and the plot script |
 | rtl/ | the self-test controller |
 | model/ | the real-number model, its testbench, the SNDR script and the model sweep |
 | flow/ | the controller's OpenROAD flow: settings, constraints, the script that runs it and reads its reports |
 | xschem/ | the core's symbol, its schematic of block symbols and the Netgen comparison |
-| signoff/ | the configurations (the converter, the drawn commutator and the drawn comparator), the locked limits, the pending list, and the configurations run outside CI: the crossed corners in signoff/crossed/, the offset budget in signoff/offset/ and the delay budget in signoff/budget/ |
+| signoff/ | the configurations (the converter, the drawn commutator and the drawn comparator), the locked limits, the pending list, and the configurations run outside CI: the crossed corners in signoff/crossed/, the offset budget in signoff/offset/, the delay budget in signoff/budget/ and the power map in signoff/power/ |
 | tests/ | pytest tests of the measurements with their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | the datasheet with its template and generator, design review, design notes, notes on the controller's bench and flow, the model note with its sweeps, the comparator's delay budget, CPU times, and the plots |
+| doc/ | the datasheet with its template and generator, design review, design notes, notes on the controller's bench and flow, the model note with its sweeps, the comparator's offset and delay budgets, the power map, CPU times, and the plots |
