@@ -146,6 +146,65 @@ The comparator's own budget is 2.45 g mV, 1.57 mV at g = 0.64. The signal pair a
 
 A candidate run shows how the tool is used on a trial file: the landed cell with xmap and xman at w=4 l=1 (four times the area, a copy in build/ that was not committed) gives 2.78 mV at tt and 2.80 mV at ff_85C_1v98, with the second-stage pair down to 0.85 mV and the PMOS sources and diode at the top with 37 percent (``make offset-budget COMPARATOR=build/candidate/comparator.spice CORNERS=tt,ff_85C_1v98``, same commit). That candidate's speed was not simulated.
 
+Revised comparator
+------------------
+
+The revision (design notes, Comparator, Third revision) lengthens the three PMOS sources of the second stage to 4 um, raises the preamplifier's loads to two 25.5 um segments under an 8 um top resistor, so its gain is near 5 in place of 3, and feeds the bias diode as two units in series. Command ``make offset-budget CORNERS=tt,ss_n20C_1v62,ff_85C_1v98`` at commit d71a16c, on the schematic. Each group's trip sigma at the node in mV, then its share of the variance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - tt
+     - ss_n20C_1v62
+     - ff_85C_1v98
+   * - signal pair
+     - 1.23, 35.3 %
+     - 1.23, 33.5 %
+     - 1.23, 35.6 %
+   * - second-stage pair
+     - 1.14, 30.5 %
+     - 1.23, 33.4 %
+     - 1.09, 27.8 %
+   * - preamplifier loads
+     - 0.71, 11.6 %
+     - 0.62, 8.6 %
+     - 0.82, 15.8 %
+   * - threshold array
+     - 0.62, 8.9 %
+     - 0.63, 8.7 %
+     - 0.61, 8.7 %
+   * - reference of the PMOS diode
+     - 0.41, 3.9 %
+     - 0.43, 4.1 %
+     - 0.39, 3.6 %
+   * - copy stage
+     - 0.33, 2.5 %
+     - 0.37, 3.0 %
+     - 0.31, 2.2 %
+   * - shunt-feedback stage
+     - 0.32, 2.3 %
+     - 0.35, 2.7 %
+     - 0.31, 2.2 %
+   * - second-stage tail
+     - 0.29, 2.0 %
+     - 0.32, 2.3 %
+     - 0.28, 1.8 %
+   * - second-stage PMOS sources and diode
+     - 0.26, 1.5 %
+     - 0.28, 1.8 %
+     - 0.24, 1.3 %
+   * - everything else
+     - under 0.23 each
+     - under 0.29 each
+     - under 0.18 each
+   * - root sum of squares
+     - 2.07
+     - 2.13
+     - 2.07
+
+The PMOS sources and diode fell from 1.76 to 0.26 mV at tt, and the doubled gain halved what sits behind the second-stage pair. The trip sigma is 38 percent below the landed cell's at every corner, but still 0.5 to 0.6 mV over the 1.57 mV budget. The signal pair and the second-stage pair now carry two thirds of the variance. The second pair cannot grow without slowing pos and neg (design notes, Area and trip tuning), and the signal pair cannot grow without lowering g, which the input-referred window divides by.
+
 Window bench over 100 samples
 -----------------------------
 
