@@ -130,7 +130,7 @@ set riser_pitch 0.8
 # The supply rises at the far end of the banks, away from the gain stages. dn rises well clear of
 # dp, because the two swing in opposite directions and side by side they coupled 4 fF. left rises
 # past the end of the fall track for the same reason.
-array set riser_hint {vdd 74 dn 21.6 left 59.6}
+array set riser_hint {vdd 75.66 dn 21.6 left 61.26}
 
 # GEOMETRY
 # Offsets of the kit's generator for one finger, guard 1 and the gate contact on one side: strip
@@ -180,8 +180,12 @@ set pair_right [place_row lower [expr {$pair_left + $shift_lower}]]
 set cascodes_width [place_row cascodes 0]
 place_row cascodes [expr {$pair_right - $cascodes_width}]
 place_row stages $stages_start
+# The drain of xmsr lands on that of xman, so that no stub from the stage row forces sense off the
+# lane next to it.
 place_row sources 0
-place_row sources [expr {$center(ap) - $center(sr)}]
+set an_drain [expr {$center(an) + [lindex [mos_geometry nfet 2 0.5] 0] / 2.0}]
+set sr_drain [expr {$center(sr) + [lindex [mos_geometry pfet 4 4] 0] / 2.0}]
+place_row sources [expr {$an_drain - $sr_drain}]
 
 set x [on_grid [expr {$pair_right + $gap}]]
 foreach {bank kind w l segments} $banks {
