@@ -288,13 +288,13 @@ Long resistors drawn as segments
         - 43.84
 
 Floorplan
-   layout/comparator.tcl places the kit's devices and resistor banks with magic::gencell and wires them in metal1 stubs, metal2 channel tracks and metal3 risers, in the same way as the commutator's script. The cell is 74.3 um by 69.2 um. From the bottom up:
+   layout/comparator.tcl places the kit's devices and resistor banks with magic::gencell and wires them in metal1 stubs, metal2 channel tracks and metal3 risers, in the same way as the commutator's script. The cell is 78.1 um by 69.8 um. From the bottom up:
 
-   - The eight bias units (xmbias, the six tail units and xmpref) stand in one row with a dummy at each end, each pair of tail units placed symmetrically about the centre of the row.
+   - The nine bias units (xmbias1, xmbias2, the six tail units and xmpref) stand in one row with a dummy at each end. xmpref is at the centre, with xmbias2 and xmbias1 on either side of it and each pair of tail units placed symmetrically about it. The row overhangs the pair rows at both ends.
    - The signal pair and the threshold array are split into halves of w=8 and placed in two rows, the second the mirror of the first, with a dummy at each row end. Each device therefore has its two halves on opposite sides of one common centre. The lower row is shifted by 1 um so that the gate stubs of the two rows never meet in the channel between them.
-   - Beside the pair rows, the resistor banks hang from the channel above them: the two loads xrpos and xrneg side by side with a grounded dummy segment between them, then the signal-side chains (xrtf, xrtl, xrcl), the replica chains (xrtdf, xrtdl) and xrtop.
+   - Beside the pair rows, the resistor banks hang from the channel above them: the two loads side by side, each of two series segments, with a grounded dummy segment between them, then the signal-side chains (xrtf, xrtl, xrcl), the replica chains (xrtdf, xrtdl) and xrtop.
    - Over the pair rows, the two cascodes, at the end next to the loads. Over the banks, the second-stage pair with a dummy at each side stands over the loads, and the gain stages stand over the ends of their own chains. The second-stage pair and xmc are turned over, with their gates towards the banks, so pos, neg and rise stay in the channel under the stage row and need no riser.
-   - At the top, the PMOS sources (xmsl, xmpdio, xmsr with a dummy at each end) stand in a row of their own, xmsl straight over xmap, so left and sense run only a few microns between the two rows.
+   - At the top, the PMOS sources (xmsr, xmpdio, xmsl with a dummy at each end) stand in a row of their own, with the drain of xmsr straight over that of xman, so sense runs only a few microns between the two rows.
 
    Each net that uses several channels rises where its tracks together are shortest, and the lanes of a channel are laid from the left, each net as low as the crossing stubs allow. A few nets are placed by hand instead: vdd rises at the far end of the banks, dn and left rise clear of dp and fall, and in the channels over and under the stage row some nets are laid first (see Second floorplan below). The ports are labelled on metal2 in the top cell.
 
@@ -565,6 +565,82 @@ Trials not kept
    - Turning xmon and xmop over as well, so that fall would reach their gates under the stage row, raised fall from 3.7 to 4.4 fF (``signoff extract``), because fall still needs a riser from the copy device's drain and then runs beside rise. It was not simulated.
    - Placing each side's three pair-row devices next to each other took only 1 fF off dp and dn (``signoff extract``). It was not simulated.
    - A short riser of its own from the PMOS sources' vdd track to the channel above them, so that this track stops at the sources, took 0.4 fF off left. The slow delay at ss went from 3.069 to 3.070 ns (comparator bench, extracted).
+
+Revised comparator drawn
+   The revised schematic (series bias pair, xrtop at l=8, loads of two 25.5 um segments, PMOS sources at l=4) changed the floorplan in four places:
+
+   - The bias row holds xmbias2, xmpref and xmbias1 at its centre, so biasmid runs 6.3 um under xmpref. The row grew by one unit and stands on the centre of the pair rows, which keep their places.
+   - The load bank holds five segments. pos and neg leave from the outer segments, under the gates of xmap and xman, and top from the two inner ones. The bank is 1.66 um wider, so the stage row has a gap of that size after the second-stage pair, and the gain stages, the vdd riser and the left riser move with their chains.
+   - xrtop stays at the far end of the banks, now as a short bank. top also runs in the channel over the banks, between the ends of the loads.
+   - The PMOS row is twice as wide. With xmsl over xmap as before, the drain of xmsr came down 0.26 um from a tail2 strip of xman, so sense was pushed two lanes away from the stage row and carried 6.4 fF. The row is now mirrored and placed with the drain of xmsr on that of xman, and sense carries 5.55 fF.
+
+   DRC and LVS are clean. pos, neg, dp and dn carry the same wiring as in the second floorplan (4.97, 5.17, 25.97 and 25.41 fF), and so do rise, fall and out. The table gives slow_delay_ns of the comparator bench (``signoff sim signoff/bustle_delta.toml comparator``, one corner at a time, extracted and with ``--schematic``) on the layout of commit 1c280a6.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - schematic, ns
+        - extracted, ns
+        - added by the layout, ns
+      * - tt
+        - 1.906
+        - 2.759
+        - 0.853
+      * - ss_n20C_1v62
+        - 2.326
+        - 3.247
+        - 0.921
+      * - ff_85C_1v98
+        - 1.575
+        - 2.468
+        - 0.893
+
+   The layout now adds 0.92 ns at ss, against 0.70 ns on the previous circuit with about the same wiring. The revised circuit is slower per femtofarad of wire, and ``make delay-budget`` puts the extra time in the preamplifier and in the second and shunt-feedback stages:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - stage at ss
+        - schematic, ns
+        - extracted, ns
+        - added by the layout, ns
+      * - node from Vt to its static trip
+        - -0.032
+        - -0.032
+        - 0.000
+      * - signal pair to its drains (dn - dp)
+        - 0.917
+        - 1.193
+        - 0.275
+      * - cascodes and loads (neg - pos)
+        - 0.508
+        - 0.710
+        - 0.202
+      * - second stage (sense)
+        - -0.426
+        - -0.482
+        - -0.055
+      * - shunt-feedback stage (rise)
+        - 0.508
+        - 0.725
+        - 0.218
+      * - copy stage (fall)
+        - 0.429
+        - 0.675
+        - 0.246
+      * - output inverter (out)
+        - 0.422
+        - 0.459
+        - 0.036
+      * - node crossing Vt to out at half supply
+        - 2.326
+        - 3.247
+        - 0.922
+
+   On the previous circuit the same stages gained 0.19 ns (pair), 0.16 ns (cascodes and loads) and 0.01 ns (second and shunt-feedback stages together), against 0.28, 0.20 and 0.16 ns now. The copy stage and the inverter gain slightly less than before (0.25 and 0.04 ns against 0.29 and 0.05 ns).
+
+   The threshold is -0.40 mV at tt and -0.77 mV at ff in both runs, so the miss of the threshold row at ff comes from the schematic, not the wiring. The mirrored PMOS row took the slow delay at ss from 3.255 to 3.247 ns. Laying neg above the vss track in the channel under the stage row, to shield it from pos, cannot be ordered with the crossing stubs there and was dropped.
 
 Commutator and pulse generator
 ------------------------------
