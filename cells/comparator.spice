@@ -1,8 +1,7 @@
 .subckt comparator vdd vss inp inn thp thn ib out
 
 * BIAS
-xmbias1 ib ib biasmid vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two units in series, so the reference is under half a tail unit
-xmbias2 biasmid ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias unit
+xmbias ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias unit, long L for the mirror ratios
 xmtails1 tails ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias unit
 xmtails2 tails ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias unit
 xmtailt1 tailt ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias unit
@@ -24,11 +23,9 @@ xmtp1b thp1 thp tailt vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32
 xmtp2 dn thp tailt vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ long device of the mix
 xmcp pos top dp vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode hides about 70 fF of pair drains from the load
 xmcn neg top dn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode hides about 70 fF of pair drains from the load
-xrtop vdd top vss sky130_fd_pr__res_high_po w=0.69 l=8 $ short, so the cascodes keep their drain voltage at full imbalance at ff
-xrpos1 top pos1 vss sky130_fd_pr__res_high_po w=0.35 l=25.5 $ about 48 kOhm in two segments, gain near 5
-xrpos2 pos1 pos vss sky130_fd_pr__res_high_po w=0.35 l=25.5
-xrneg1 top neg1 vss sky130_fd_pr__res_high_po w=0.35 l=25.5 $ matches xrpos
-xrneg2 neg1 neg vss sky130_fd_pr__res_high_po w=0.35 l=25.5
+xrtop vdd top vss sky130_fd_pr__res_high_po w=0.69 l=31 $ drops the common mode into the second stage range, biases the cascodes
+xrpos top pos vss sky130_fd_pr__res_high_po w=0.35 l=30 $ about 28 kOhm, gain near 3.4
+xrneg top neg vss sky130_fd_pr__res_high_po w=0.35 l=30 $ about 28 kOhm, gain near 3.4
 
 * SECOND STAGE
 * Both drains carry matched PMOS sources and shunt-feedback loads, so they sit at the same level
@@ -36,9 +33,9 @@ xrneg2 neg1 neg vss sky130_fd_pr__res_high_po w=0.35 l=25.5
 xmap left pos tail2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, offset divided by the preamplifier gain
 xman sense neg tail2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, offset divided by the preamplifier gain
 xmpref pgate ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bias unit
-xmpdio pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long source unit, low gm over current, so its mismatch moves sense little
-xmsl left pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long source unit, half the tail
-xmsr sense pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long source unit, half the tail
+xmpdio pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+xmsl left pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit, half the tail
+xmsr sense pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit, half the tail
 
 * SHUNT-FEEDBACK STAGES
 * The feedback resistor is twice the load, so a node error of either sign keeps rise on its own

@@ -19,9 +19,8 @@ set transistors {
     tail21         nfet 4 2    tail2    ib    vss
     tails1         nfet 4 2    tails    ib    vss
     tailt1         nfet 4 2    tailt    ib    vss
-    bias2          nfet 4 2    biasmid  ib    vss
+    bias           nfet 4 2    ib       ib    vss
     pref           nfet 4 2    pgate    ib    vss
-    bias1          nfet 4 2    ib       ib    biasmid
     tailt2         nfet 4 2    tailt    ib    vss
     tails2         nfet 4 2    tails    ib    vss
     tail22         nfet 4 2    tail2    ib    vss
@@ -53,11 +52,11 @@ set transistors {
     an             nfet 2 0.5  sense    neg   tail2
     second_dummy_2 nfet 2 0.5  vss      vss   vss
 
-    source_dummy_1 pfet 4 4    vdd      vdd   vdd
-    sr             pfet 4 4    sense    pgate vdd
-    pdio           pfet 4 4    pgate    pgate vdd
-    sl             pfet 4 4    left     pgate vdd
-    source_dummy_2 pfet 4 4    vdd      vdd   vdd
+    source_dummy_1 pfet 4 1    vdd      vdd   vdd
+    sl             pfet 4 1    left     pgate vdd
+    pdio           pfet 4 1    pgate    pgate vdd
+    sr             pfet 4 1    sense    pgate vdd
+    source_dummy_2 pfet 4 1    vdd      vdd   vdd
     cp             nfet 4 0.15 pos      top   dp
     cn             nfet 4 0.15 neg      top   dn
     t              nfet 1 0.3  rise     sense vss
@@ -70,19 +69,19 @@ set transistors {
 # RESISTOR BANKS
 # name, kit device, w, l and segments of one gencell of equal segments
 set banks {
-    loads   sky130_fd_pr__res_high_po_0p35 0.35 25.5  5
+    loads   sky130_fd_pr__res_high_po_0p35 0.35 30    3
     signal  sky130_fd_pr__res_high_po_0p35 0.35 31.02 12
     replica sky130_fd_pr__res_high_po_0p35 0.35 31.02 18
-    divider sky130_fd_pr__res_high_po_0p69 0.69 8     1
+    divider sky130_fd_pr__res_high_po_0p69 0.69 31    1
 }
 
 # Each chain is a run of segments in one bank, joined end to end. The first net sits on the top
 # of the first segment, and the chain ends at the top after an even count, at the bottom after
 # an odd one. The middle load segment is a dummy that keeps pos and neg apart.
 set chains {
-    loads   0  2  pos      top
-    loads   2  1  vss      vss
-    loads   3  2  top      neg
+    loads   0  1  pos      top
+    loads   1  1  vss      vss
+    loads   2  1  neg      top
     signal  0  6  sense    rise
     signal  6  3  rise     vdd
     signal  9  3  fall     vdd
@@ -102,12 +101,12 @@ foreach item $stack {
 }
 
 # Devices from left to right. A number moves the next device that much further right.
-set rows(bias)   {bias_dummy_1 tail21 tails1 tailt1 bias2 pref bias1 tailt2 tails2 tail22 bias_dummy_2}
+set rows(bias)   {bias_dummy_1 tail21 tails1 tailt1 bias pref tailt2 tails2 tail22 bias_dummy_2}
 set rows(upper)  {pair_dummy_1 tn2_1 tn1a_1 tn1b_1 sp_1 sn_1 tp1b_1 tp1a_1 tp2_1 pair_dummy_2}
 set rows(lower)  {pair_dummy_3 tp2_2 tp1a_2 tp1b_2 sn_2 sp_2 tn1b_2 tn1a_2 tn2_2 pair_dummy_4}
 set rows(cascodes) {cp cn}
-set rows(stages)  {second_dummy_1 ap an second_dummy_2 1.66 t c on op td}
-set rows(sources) {source_dummy_1 sr pdio sl source_dummy_2}
+set rows(stages)  {second_dummy_1 ap an second_dummy_2 t c on op td}
+set rows(sources) {source_dummy_1 sl pdio sr source_dummy_2}
 
 # The lower pair row is the upper one mirrored, so every device of the array has its two halves
 # about one centre. It is shifted by one micron so that no gate of one row meets a gate of the
@@ -130,7 +129,7 @@ set riser_pitch 0.8
 # The supply rises at the far end of the banks, away from the gain stages. dn rises well clear of
 # dp, because the two swing in opposite directions and side by side they coupled 4 fF. left rises
 # past the end of the fall track for the same reason.
-array set riser_hint {vdd 75.66 dn 21.6 left 61.26}
+array set riser_hint {vdd 74 dn 21.6 left 59.6}
 
 # GEOMETRY
 # Offsets of the kit's generator for one finger, guard 1 and the gate contact on one side: strip
@@ -171,21 +170,17 @@ proc place_row {row start} {
     return [expr {$x - $gap}]
 }
 
-# The bias row stands on the centre of the pair rows and overhangs them at both ends.
-set pair_left 4.5
-set pair_width [expr {[place_row upper $pair_left] - $pair_left}]
-set bias_width [place_row bias 0]
-place_row bias [expr {$pair_left + ($pair_width - $bias_width) / 2.0}]
+# The bias row sets the left edge, and the pair rows stand on its centre.
+set bias_right [place_row bias 0.5]
+set pair_width [place_row upper 0]
+set pair_left [expr {(0.5 + $bias_right - $pair_width) / 2.0}]
+place_row upper $pair_left
 set pair_right [place_row lower [expr {$pair_left + $shift_lower}]]
 set cascodes_width [place_row cascodes 0]
 place_row cascodes [expr {$pair_right - $cascodes_width}]
 place_row stages $stages_start
-# The drain of xmsr lands on that of xman, so that no stub from the stage row forces sense off the
-# lane next to it.
 place_row sources 0
-set an_drain [expr {$center(an) + [lindex [mos_geometry nfet 2 0.5] 0] / 2.0}]
-set sr_drain [expr {$center(sr) + [lindex [mos_geometry pfet 4 4] 0] / 2.0}]
-place_row sources [expr {$an_drain - $sr_drain}]
+place_row sources [expr {$center(ap) - $center(sl)}]
 
 set x [on_grid [expr {$pair_right + $gap}]]
 foreach {bank kind w l segments} $banks {
