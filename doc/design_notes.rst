@@ -288,13 +288,13 @@ Long resistors drawn as segments
         - 43.84
 
 Floorplan
-   layout/comparator.tcl places the kit's devices and resistor banks with magic::gencell and wires them in metal1 stubs, metal2 channel tracks and metal3 risers, in the same way as the commutator's script. The cell is 78.1 um by 69.8 um. From the bottom up:
+   layout/comparator.tcl places the kit's devices and resistor banks with magic::gencell and wires them in metal1 stubs, metal2 channel tracks and metal3 risers, in the same way as the commutator's script. The cell is 74.3 um by 69.2 um. From the bottom up:
 
-   - The nine bias units (xmbias1, xmbias2, the six tail units and xmpref) stand in one row with a dummy at each end. xmpref is at the centre, with xmbias2 and xmbias1 on either side of it and each pair of tail units placed symmetrically about it. The row overhangs the pair rows at both ends.
+   - The eight bias units (xmbias, the six tail units and xmpref) stand in one row with a dummy at each end, each pair of tail units placed symmetrically about the centre of the row.
    - The signal pair and the threshold array are split into halves of w=8 and placed in two rows, the second the mirror of the first, with a dummy at each row end. Each device therefore has its two halves on opposite sides of one common centre. The lower row is shifted by 1 um so that the gate stubs of the two rows never meet in the channel between them.
-   - Beside the pair rows, the resistor banks hang from the channel above them: the two loads side by side, each of two series segments, with a grounded dummy segment between them, then the signal-side chains (xrtf, xrtl, xrcl), the replica chains (xrtdf, xrtdl) and xrtop.
+   - Beside the pair rows, the resistor banks hang from the channel above them: the two loads xrpos and xrneg side by side with a grounded dummy segment between them, then the signal-side chains (xrtf, xrtl, xrcl), the replica chains (xrtdf, xrtdl) and xrtop.
    - Over the pair rows, the two cascodes, at the end next to the loads. Over the banks, the second-stage pair with a dummy at each side stands over the loads, and the gain stages stand over the ends of their own chains. The second-stage pair and xmc are turned over, with their gates towards the banks, so pos, neg and rise stay in the channel under the stage row and need no riser.
-   - At the top, the PMOS sources (xmsr, xmpdio, xmsl with a dummy at each end) stand in a row of their own, with the drain of xmsr straight over that of xman, so sense runs only a few microns between the two rows.
+   - At the top, the PMOS sources (xmsl, xmpdio, xmsr with a dummy at each end) stand in a row of their own, xmsl straight over xmap, so left and sense run only a few microns between the two rows.
 
    Each net that uses several channels rises where its tracks together are shortest, and the lanes of a channel are laid from the left, each net as low as the crossing stubs allow. A few nets are placed by hand instead: vdd rises at the far end of the banks, dn and left rise clear of dp and fall, and in the channels over and under the stage row some nets are laid first (see Second floorplan below). The ports are labelled on metal2 in the top cell.
 
@@ -616,19 +616,24 @@ Delays are the comparator bench's 6.9, 3.1 and 14 mV/ns ramps and the 33 mV step
      -
      -
      - 2.07
-   * - adopted, V4 with segmented loads and the bias diode as two units in series
+   * - V9, V4 with segmented loads and the bias diode as two units in series
      - 2.16 / 2.33 / 2.02 / 1.66
      - 1.67 / 1.60 / 1.60 / 1.17
      - -0.41 / -0.08 / -0.80
      - 2.13 (offset budget)
-   * - adopted, long threshold devices of w=24
+   * - V9 with long threshold devices of w=24
      - 3.1 mV/ns: 2.55
      - 3.1 mV/ns: 1.84
      - 0.13 / 0.44 / -0.23
      -
+   * - V12, V9 with loads of two 22.5 um segments and a top resistor of 15 um
+     - 2.07 / 2.27 / 1.95 / 1.64
+     - 1.56 / 1.46 / 1.51 / 1.14
+     - -0.44 / -0.10 / -0.85
+     - 2.26 (screening with the model's sigmas)
 
 Higher preamplifier gain (attempt 12)
-   Lengthening the three PMOS sources from 1 to 4 um at the same width lowers their gm over current and halves their threshold sigma, so their share of the trip fell from 1.76 mV to 0.28 mV at ss. Doubling the load resistance doubles the preamplifier's gain and divides everything behind it by two. In A the top resistor was removed to keep the load's common mode, so the cascode gates sat at vdd. At ff, with the large PTAT tail current on 85 C resistors, the heavy side's load then dropped below its cascode source at full imbalance, the cascodes ran in triode and the 3.1 mV/ns delay at ff rose from 1.43 to 2.60 ns. A top resistor of 8 um keeps the cascode gates about 60 mV under vdd, and loads of 1.73 times keep the same common mode at pos and neg with a gain near 5. The adopted cell has these loads as two 25.5 um segments each.
+   Lengthening the three PMOS sources from 1 to 4 um at the same width lowers their gm over current and halves their threshold sigma, so their share of the trip fell from 1.76 mV to 0.28 mV at ss. Doubling the load resistance doubles the preamplifier's gain and divides everything behind it by two. In A the top resistor was removed to keep the load's common mode, so the cascode gates sat at vdd. At ff, with the large PTAT tail current on 85 C resistors, the heavy side's load then dropped below its cascode source at full imbalance, the cascodes ran in triode and the 3.1 mV/ns delay at ff rose from 1.43 to 2.60 ns. A top resistor of 8 um keeps the cascode gates about 60 mV under vdd, and loads of 1.73 times keep the same common mode at pos and neg with a gain near 5 (V4, and V9 with the loads as two 25.5 um segments each).
 
 Lead capacitors (attempt 13)
    A lead capacitor from each node input to the opposite pair drain made the comparator faster, by 0.34 ns at ss with 100 fF and 0.66 ns with 200 fF at 3.1 mV/ns, and the loop delay at ss was 2.36 ns with 150 fF against 2.76 ns for the landed cell (loopdelay bench). It broke the node's linearity. The pair drains move with the pair's current split, and once a cascode leaves saturation they follow the load, so the capacitor's far plate moves with the node. In the gain probe at ff the node's slope then grew by 35 percent across each steering phase with 100 fF, and the probe read a coupling gain of 0.87 with 100 fF and 1.20 with 200 fF, against 0.63 without. The comparator bench's 3.1 mV/ns ramp landed at 3.46 mV/ns at ff, outside its own check. Giving the threshold array its own cascodes, whose sources carry only the array's constant current, and tying the lead capacitors there made the node linear at ff. At tt and ss the 150 fF capacitors then loaded the node fully, the probe's node slope fell by 20 to 25 percent, and the comparator bench's coupling gain fell to 0.54 at ss and tt. That loss of coupling gain raises the input-referred offset by about 18 percent, and the bench's 33 mV step landed 35.0 mV beyond Vt at ss, outside its check. The lead capacitors were dropped.
@@ -637,86 +642,44 @@ Area and trip tuning (attempt 14)
    Area behind the preamplifier costs speed at the high-impedance nodes. A second pair of w=4 l=1 took the trip sigma at ss from 2.13 to 1.79 mV but the 3.1 mV/ns delay from 2.36 to 3.87 ns, and w=3 l=0.5 took 0.28 ns for 0.1 mV. Larger shunt-feedback and copy devices took 0.16 ns for 0.06 mV. Wider load resistors and a larger reference of the PMOS diode (w=8 l=4, 9.6 mV of trip error) did not help. At ss the window's lower edge binds, because Vt follows g at tt and g is about 4 percent higher at ss. Long threshold devices of w=24 move the trip by about +0.5 mV at every corner, which lifted the window at ss from 33.2..59.3 to 34.8..60.7 mV (window bench, CI's seeds, schematic), but they took 0.22 ns at ss and 0.24 ns at ff, so the tracking margin at ff would go. They were not adopted.
 
 Reference current
-   The comparator's bias diode is now two unit devices in series, so the bias block sends it 2.25 units in place of 5. A series pair of units mirrors into a single unit at about 2.24 times its current, not 2, so 2.5 units gave tail currents 12 percent high (61.3 against 57.1 uA a comparator at tt). With 2.25 units the comparator draws 57.4 uA at tt and the IP saves 5.5 uA. The reference of the PMOS diode was tried as a series pair as well, with the PMOS diode as a pair of w=4 l=4 devices, to save another 2.5 uA a comparator, but the two series ratios differ and the trip moved by -1.3 mV at tt and -2.4 mV at ff (screening deck), so it stays a single unit.
+   In V9 and V12 the comparator's bias diode was two unit devices in series, so the bias block sent it 2.25 units in place of 5. A series pair of units mirrors into a single unit at about 2.24 times its current, not 2, so 2.5 units gave tail currents 12 percent high (61.3 against 57.1 uA a comparator at tt). With 2.25 units the comparator drew 57.4 uA at tt and the IP saved 5.5 uA, which is most of the 12 uW between the drawn revisions and the landed cell in the table below. The reference of the PMOS diode was tried as a series pair as well, with the PMOS diode as a pair of w=4 l=4 devices, to save another 2.5 uA a comparator, but the two series ratios differ and the trip moved by -1.3 mV at tt and -2.4 mV at ff (screening deck), so it stayed a single unit.
 
-Adopted revision on the schematic
-   The adopted cell has a trip sigma of 2.07 / 2.13 / 2.07 mV at tt / ss / ff (``make offset-budget``, model sigmas) against 3.36 / 3.54 / 3.32 mV for the landed cell. With CI's 30 seeds on the schematic the window spans 35.9..60.6 mV at tt, 33.2..59.3 at ss and 36.6..62.4 at ff. The tracking bench gives 57.8 / 58.9 / 61.8 mV with no event fault and 332.5 uW at tt, and the loopdelay bench 2.65 ns at ss (0.27 ns from the comparator output to the reversal), against 2.76 ns for the landed cell. These are schematic figures. The window at ss and the loop delay at ss still miss, the window by 1.8 mV at its lower edge and the loop delay by the 0.4 ns over the 2.25 ns schematic budget.
+Drawn revisions
+   On the schematic V9 gave trip sigmas of 2.07 / 2.13 / 2.07 mV at tt / ss / ff (offset budget, against 3.36 / 3.54 / 3.32 mV), a window of 35.9..60.6, 33.2..59.3 and 36.6..62.4 mV with CI's seeds, tracking errors of 57.8 / 58.9 / 61.8 mV and a loop delay of 2.65 ns at ss, against 2.76 ns for the landed cell.
 
-Revised comparator drawn
-   The revised schematic (series bias pair, xrtop at l=8, loads of two 25.5 um segments, PMOS sources at l=4) changed the floorplan in four places:
+   V9 and V12 were drawn (layout/comparator.tcl with the bias row, load bank, top resistor and PMOS row changed, in a branch that is not kept) and run extracted in the loop. Both were clean in DRC and LVS. The layout adds more delay to them than to the landed cell, because their preamplifier loads are higher in resistance while the wiring on pos, neg, dp and dn stays the same (4.97, 5.17, 25.97 and 25.41 fF). ``make delay-budget`` on drawn V9 at ss put 0.28 ns of the layout's 0.92 ns in the pair stage, 0.20 ns in the cascodes and loads and 0.16 ns in the second and shunt-feedback stages, against 0.19, 0.16 and 0.01 ns on the landed cell.
 
-   - The bias row holds xmbias2, xmpref and xmbias1 at its centre, so biasmid runs 6.3 um under xmpref. The row grew by one unit and stands on the centre of the pair rows, which keep their places.
-   - The load bank holds five segments. pos and neg leave from the outer segments, under the gates of xmap and xman, and top from the two inner ones. The bank is 1.66 um wider, so the stage row has a gap of that size after the second-stage pair, and the gain stages, the vdd riser and the left riser move with their chains.
-   - xrtop stays at the far end of the banks, now as a short bank. top also runs in the channel over the banks, between the ends of the loads.
-   - The PMOS row is twice as wide. With xmsl over xmap as before, the drain of xmsr came down 0.26 um from a tail2 strip of xman, so sense was pushed two lanes away from the stage row and carried 6.4 fF. The row is now mirrored and placed with the drain of xmsr on that of xman, and sense carries 5.55 fF.
-
-   DRC and LVS are clean. pos, neg, dp and dn carry the same wiring as in the second floorplan (4.97, 5.17, 25.97 and 25.41 fF), and so do rise, fall and out. The table gives slow_delay_ns of the comparator bench (``signoff sim signoff/bustle_delta.toml comparator``, one corner at a time, extracted and with ``--schematic``) on the layout of commit 1c280a6.
+   The table gives each bench's figure with the comparators and the commutator extracted, from ``signoff sim signoff/bustle_delta.toml BENCH --corner CORNER``, one bench at one corner. The landed cell's figures are those of the CI run of commit 3777add.
 
    .. list-table::
       :header-rows: 1
 
-      * - corner
-        - schematic, ns
-        - extracted, ns
-        - added by the layout, ns
-      * - tt
-        - 1.906
-        - 2.759
-        - 0.853
-      * - ss_n20C_1v62
-        - 2.326
-        - 3.247
-        - 0.921
-      * - ff_85C_1v98
-        - 1.575
-        - 2.468
-        - 0.893
+      * - figure
+        - landed cell
+        - V9 drawn
+        - V12 drawn
+      * - comparator, 3.1 mV/ns, tt / ss / ff
+        - 2.44 / 3.07 / 2.11 ns
+        - 2.76 / 3.25 / 2.47 ns
+        - 2.63 / 3.13 / 2.28 ns
+      * - loop delay at ss, worst event
+        - 3.52 ns
+        - 3.67 ns
+        - 3.55 ns
+      * - tracking error, tt / ss / ff
+        - 65.9 / 68.2 / 69.6 mV
+        - 70.4 / 72.3 / 75.7 mV
+        - 69.5 / not run / 73.5 mV
+      * - power at tt
+        - 348 uW
+        - 335.0 uW
+        - 336.0 uW
+      * - window, 3 sigma of 30 samples, tt / ss / ff
+        - 30.1..69.9 / 28.9..68.2 / 30.8..71.7 mV
+        - not run
+        - 31.6..68.9 / 29.4..65.4 / 31.9..70.8 mV
 
-   The layout now adds 0.92 ns at ss, against 0.70 ns on the previous circuit with about the same wiring. The revised circuit is slower per femtofarad of wire, and ``make delay-budget`` puts the extra time in the preamplifier and in the second and shunt-feedback stages:
-
-   .. list-table::
-      :header-rows: 1
-
-      * - stage at ss
-        - schematic, ns
-        - extracted, ns
-        - added by the layout, ns
-      * - node from Vt to its static trip
-        - -0.032
-        - -0.032
-        - 0.000
-      * - signal pair to its drains (dn - dp)
-        - 0.917
-        - 1.193
-        - 0.275
-      * - cascodes and loads (neg - pos)
-        - 0.508
-        - 0.710
-        - 0.202
-      * - second stage (sense)
-        - -0.426
-        - -0.482
-        - -0.055
-      * - shunt-feedback stage (rise)
-        - 0.508
-        - 0.725
-        - 0.218
-      * - copy stage (fall)
-        - 0.429
-        - 0.675
-        - 0.246
-      * - output inverter (out)
-        - 0.422
-        - 0.459
-        - 0.036
-      * - node crossing Vt to out at half supply
-        - 2.326
-        - 3.247
-        - 0.922
-
-   On the previous circuit the same stages gained 0.19 ns (pair), 0.16 ns (cascodes and loads) and 0.01 ns (second and shunt-feedback stages together), against 0.28, 0.20 and 0.16 ns now. The copy stage and the inverter gain slightly less than before (0.25 and 0.04 ns against 0.29 and 0.05 ns).
-
-   The threshold is -0.40 mV at tt and -0.77 mV at ff in both runs, so the miss of the threshold row at ff comes from the schematic, not the wiring. The mirrored PMOS row took the slow delay at ss from 3.255 to 3.247 ns. Laying neg above the vss track in the channel under the stage row, to shield it from pos, cannot be ordered with the crossing stubs there and was dropped.
+   V9 misses the tracking row at ff, which the landed cell meets, so it was not adopted. V12 keeps the tracking row, but its window still misses at every corner and it moves each window edge by only 0.5 to 2.8 mV. Its extracted trip sigmas (2.78 and 2.31 mV at tt with CI's seeds) lie above the offset budget's 2.19 mV, and the same cell on the schematic gave 2.44 and 2.32 mV (33.9..65.2 mV at tt), so with 30 samples the layout's draws and the estimate's own spread hide most of the budget's gain. For that it costs 0.03 ns of loop delay at ss and 3.9 mV of tracking margin at ff. The landed cell therefore stays, with its layout, and the window and the loop delay stand pending with the landed cell's figures. What the budgets say the next revision needs is in the offset and delay budget notes: the second-stage pair and the signal pair must lose half of their variance together, and at the loads' higher resistance the drawn wiring on pos, neg, dp and dn must shrink with it.
 
 Commutator and pulse generator
 ------------------------------
