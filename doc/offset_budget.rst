@@ -149,7 +149,7 @@ A candidate run shows how the tool is used on a trial file: the landed cell with
 Revised comparator
 ------------------
 
-The revision (design notes, Comparator, Third revision) lengthens the three PMOS sources of the second stage to 4 um, raises the preamplifier's loads to two 25.5 um segments under an 8 um top resistor, so its gain is near 5 in place of 3, and feeds the bias diode as two units in series. Command ``make offset-budget CORNERS=tt,ss_n20C_1v62,ff_85C_1v98`` at commit d71a16c, on the schematic. Each group's trip sigma at the node in mV, then its share of the variance.
+The revision V9 (design notes, Comparator, Third revision) lengthens the three PMOS sources of the second stage to 4 um, raises the preamplifier's loads to two 25.5 um segments under an 8 um top resistor, so its gain is near 5 in place of 3, and feeds the bias diode as two units in series. Command ``make offset-budget CORNERS=tt,ss_n20C_1v62,ff_85C_1v98`` at commit d71a16c, whose cells/comparator.spice is V9, on the schematic. Each group's trip sigma at the node in mV, then its share of the variance.
 
 .. list-table::
    :header-rows: 1
@@ -203,7 +203,7 @@ The revision (design notes, Comparator, Third revision) lengthens the three PMOS
      - 2.13
      - 2.07
 
-The PMOS sources and diode fell from 1.76 to 0.26 mV at tt, and the doubled gain halved what sits behind the second-stage pair. The trip sigma is 38 percent below the landed cell's at every corner, but still 0.5 to 0.6 mV over the 1.57 mV budget. The signal pair and the second-stage pair now carry two thirds of the variance. The second pair cannot grow without slowing pos and neg (design notes, Area and trip tuning), and the signal pair cannot grow without lowering g, which the input-referred window divides by.
+The PMOS sources and diode fell from 1.76 to 0.26 mV at tt, and the doubled gain halved what sits behind the second-stage pair. The trip sigma is 38 percent below the landed cell's at every corner, but still 0.5 to 0.6 mV over the 1.57 mV budget. The signal pair and the second-stage pair then carry two thirds of the variance. The second pair cannot grow without slowing pos and neg (design notes, Area and trip tuning), and the signal pair cannot grow without lowering g, which the input-referred window divides by. V9 was drawn and run in the loop, where it missed the tracking row at ff, so the landed cell stays (design notes, Drawn revisions).
 
 Window bench over 100 samples
 -----------------------------
