@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it, with only the specification and the plan in hand. They worked concrete cases through it by hand and reported the faults they could show. Each finding is in the project's own words, with the fix that the design carries and the run that covers it. Rows 1 to 7 are the first review of the plan, rows S1 to S3 a second reading of it, and rows 8 to 17 the review of the first cut.
+The plan was read by reviewers who had no part in it, with only the specification and the plan in hand. They worked concrete cases through it by hand and reported the faults they could show. Each finding is in the project's own words, with the fix that the design carries and the run that covers it. Rows 1 to 7 are the first review of the plan, rows S1 to S3 a second reading of it, rows 8 to 17 the review of the first cut, and rows 18 to 25 the review of the drawn comparator.
 
 .. list-table::
    :header-rows: 1
@@ -140,3 +140,43 @@ The first cut was read as a netlist and run: the sign-off run of its CI, the tra
      - low
      - The probe's measurement is one control script (benches/gain_probe.ngs), the latch line one include (benches/latch_start.inc), and the closed-loop decks take their run-past margin from benches/thresholds.inc and their end time from a netlist .tran, which ngspice reads at full precision. The tracking, wakeup and window benches run the probe on its own for 100 ns at the same corner (benches/gain_probe.sp) and pass g into their deck, so the second copy of the node is no longer simulated for the whole run.
      - tracking, window, slope, loopdelay, selftest, testmode and wakeup decks; probe_first.py tests in tests/test_events.py; CPU table in doc/cpu_time.rst
+   * - 18
+     - At ss the same cells give a worst loop delay of 2.76 ns on the schematic and 3.52 ns extracted. The wiring is 2 to 9 fF a net, on nodes of 28 to 172 kOhm.
+     - high
+     - The extraction adder is budgeted at 0.55 ns, so at most 2.25 ns on the schematic. The delay budget splits the comparator's delay by stage and lists the wiring on each net, and the loopdelay bench runs at ss both ways. Two revisions were drawn and added 0.92 and 0.86 ns in the comparator at ss, against 0.70 ns for the landed cell, so the landed cell stays and the row is not met.
+     - doc/delay_budget.rst (make delay-budget); loopdelay bench at ss with and without --schematic; loop_delay row, pending
+   * - 19
+     - The trip sigma at the node is about 3.2 mV against 1.57 mV, and about 3 mV of it comes from behind the preamplifier.
+     - high
+     - The offset budget gives each device group's share from the trip's DC sensitivity and the kit's mismatch draws (3.36 mV at tt for the landed cell, 13 percent of the variance in the signal pair). The revision V9 took it to 2.07 mV at tt with longer PMOS sources and a preamplifier gain near 5, but drawn it missed the tracking row at ff. A 100-sample window run shows the difference between the inc and dec sigmas over CI's 30 seeds to be chance.
+     - doc/offset_budget.rst (make offset-budget, make window-samples); window row, pending
+   * - 20
+     - A noiseless transistor run rebuilt with fitted slopes gives 52.8 dB at tt where the model gives 63.3 dB, and the fitted slopes are 2 to 4 percent under the slope bench's.
+     - high
+     - Not covered yet. The model's agreement on the event count and its SNDR rows are met, and the comparison of model and transistors on SNDR over the same record is still to be built.
+     - model bench (sndr and model_agreement rows); no run yet for the finding
+   * - 21
+     - A faster loop raises the event rate, and each event costs about 0.3 pC in the pulse generator and the commutator, against a power row met by 2 uW.
+     - high
+     - The power map gives each block's current at tt under the tracking stimulus, the event rate (1.07e8 a second) and the charge per event (0.30 pC, 5.4 uW for every 10 million events a second). A comparator reference of half a unit current saved 5.5 uA in the drawn revisions, which were not kept.
+     - doc/power_map.rst (make power-map); power row
+   * - 22
+     - With 100 fF lead capacitors the loop delay at ss would be about 3.10 ns extracted.
+     - high
+     - Lead capacitors were tried at 100 to 200 fF. They made the node nonlinear, because the capacitors' far plates move with the pair's current split, and the gain probe read up to 1.20 at ff. With the array on cascodes of its own the node was linear but its coupling gain fell by about 18 percent. They were dropped.
+     - design notes, Comparator, Third revision (attempt 13)
+   * - 23
+     - The window budget used the mean of 50 mV, but the means at ss and ff are 47.9 and 52.3 mV, and a 30-sample 3 sigma edge has a standard error of 0.434 sigma.
+     - medium
+     - Each comparator's budget is 2.45 g mV at the node. The offset budget is run at every sign-off corner.
+     - window row at every corner; doc/offset_budget.rst
+   * - 24
+     - With the supply up and en low the IP draws 64 uA at tt and 81 uA at ff through the comparators' resistor-loaded stages.
+     - medium
+     - Each comparator takes its supply through a pfet header in the bias block that en turns off. With en low the IP draws 0.024 uA at tt and 0.85 uA at ff.
+     - startup bench, row supply_off (at most 2 uA at every corner)
+   * - 25
+     - The README and the datasheet marked figures of the extracted comparators and commutator as schematic.
+     - low
+     - Their source reads extracted comparators and commutator, other blocks schematic.
+     - README and datasheet tables
