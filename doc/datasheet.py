@@ -65,6 +65,19 @@ SOURCES = {
 }
 
 
+# The converter's configuration runs the drawn commutator and comparators from their extracted layouts,
+# and signoff names that netlist schematic in its values table.
+DRAWN = {row: "extracted comparators, bias schematic" for row in (
+    "comparator_delay", "comparator_slow_delay", "comparator_current", "comparator_threshold")}
+DRAWN_DEFAULT = "extracted comparators and commutator, other blocks schematic"
+
+
+def source(row, netlist):
+    if netlist != "schematic":
+        return netlist
+    return DRAWN.get(row, DRAWN_DEFAULT)
+
+
 class DatasheetError(Exception):
     pass
 
@@ -138,7 +151,7 @@ def table(rows, values, limits):
         entries = values[row]
         least, typ, greatest = summary(entries)
         units = {unit for _, _, unit, _ in entries}
-        sources = [SOURCES[row]] if row in SOURCES else sorted({netlist for _, _, _, netlist in entries})
+        sources = [SOURCES[row]] if row in SOURCES else sorted({source(row, netlist) for _, _, _, netlist in entries})
         lines.append(f"| {parameter} | {condition} | {least} | {typ} | {greatest} | {limit} | {'/'.join(sorted(units))} | {', '.join(sources)} |")
     return "\n".join(lines)
 

@@ -28,6 +28,14 @@ def test_order_of_corners_does_not_matter():
     assert cells[3:6] == ["3.76", "4.74", "6.3"]
 
 
+def test_source_names_the_extracted_blocks():
+    text = datasheet.fill(TEMPLATE, datasheet.read_values(CASES / "values_small.csv"), "a run")
+    assert row(text, "loop delay, crossing to DAC reversal").endswith(
+        "| extracted comparators and commutator, other blocks schematic |")
+    assert datasheet.source("comparator_slow_delay", "schematic") == "extracted comparators, bias schematic"
+    assert datasheet.source("slope", "model") == "model"
+
+
 def test_unmeasured_row_is_said_so():
     text = datasheet.fill(TEMPLATE, datasheet.read_values(CASES / "values_small.csv"), "a run")
     assert "not measured in this run" in row(text, "SNDR, 0.2 to 2 MHz band")
