@@ -1211,6 +1211,55 @@ We ran the short benches once at four crossings that the specification's ranges 
 
 One bench failed at these crossings, none of the blocks. The comparator bench drove its node through a fixed coupling-gain estimate of 0.8, and at the fast cold crossing and the fast transistors with high passives the 3.1 mV/ns ramp landed at 2.94 mV/ns, outside the bench's own 5 percent check, so the run gave no figure. The bench now measures its node's gain in a first short transient and rescales its sources, and every crossing then measures. The comparator keeps its first-cut delays here as at the sign-off corners. Note that slow transistors with low resistors give the largest DAC slope met so far (17.1 mV/ns, against 15.9 at the fast sign-off corner), because the bias current follows the resistor. The self-test oscillation at that crossing is the one to watch against 100 MHz once the comparator is faster.
 
+Crossed corners with the drawn comparator
+   ``make crossed`` was run again on commit 2a1d6f4, with both comparators and the commutator extracted and the comparators' supply headers in the bias block. Every row held but one:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - ss, 85 C, 1.62 V
+        - ff, -20 C, 1.98 V
+        - ss, low res and cap, 27 C, 1.8 V
+        - ff, high res and cap, 27 C, 1.8 V
+      * - comparator threshold error, at most 0.5 mV
+        - 3.29 mV
+        - -0.33 mV
+        - 0.33 mV
+        - -0.11 mV
+      * - slope, at least 7.5 mV/ns
+        - 9.77
+        - 14.7
+        - 16.9
+        - 8.57
+      * - common-mode phase margin, at least 45 deg
+        - 73.4
+        - 69.0
+        - 70.7
+        - 71.6
+      * - start-up, at most 2 us
+        - 0.75 us
+        - 0.65 us
+        - 0.62 us
+        - 0.83 us
+      * - events in the last 0.5 us of a start
+        - 44
+        - 73
+        - 71
+        - 50
+      * - latch to current crossover
+        - 0.32 ns
+        - 0.16 ns
+        - 0.26 ns
+        - 0.20 ns
+      * - test-mode frequency, pins open against driven
+        - 0.03 %
+        - 0.08 %
+        - 0.01 %
+        - 1.06 %
+
+   The landed comparator trips 3.29 mV late at the node at ss, 85 C and 1.62 V, and 2.62 mV late without the supply header (the same bench on commit 5e0e06a), so the cell itself moves there and the header adds about 0.7 mV through its drop. Its threshold array is tuned for the sign-off corners, where the trip stays within -0.26 to 0.50 mV. At this crossing the window's mean would move up by about 10 mV input-referred. The miss is listed in signoff/pending under the crossed configuration and was not mended, because any change to the array moves the trip at the sign-off corners too. The wakeup, tracking, window and loopdelay benches were not run at the crossings.
+
 Controller flow and benches
 ---------------------------
 
