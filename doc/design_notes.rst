@@ -1212,7 +1212,7 @@ We ran the short benches once at four crossings that the specification's ranges 
 One bench failed at these crossings, none of the blocks. The comparator bench drove its node through a fixed coupling-gain estimate of 0.8, and at the fast cold crossing and the fast transistors with high passives the 3.1 mV/ns ramp landed at 2.94 mV/ns, outside the bench's own 5 percent check, so the run gave no figure. The bench now measures its node's gain in a first short transient and rescales its sources, and every crossing then measures. The comparator keeps its first-cut delays here as at the sign-off corners. Note that slow transistors with low resistors give the largest DAC slope met so far (17.1 mV/ns, against 15.9 at the fast sign-off corner), because the bias current follows the resistor. The self-test oscillation at that crossing is the one to watch against 100 MHz once the comparator is faster.
 
 Crossed corners with the drawn comparator
-   ``make crossed`` was run again on commit 2a1d6f4, with both comparators and the commutator extracted and the comparators' supply headers in the bias block. Every row held but one:
+   ``make crossed`` was run again on commit ce13a49, with both comparators and the commutator extracted and the comparators' supply headers in the bias block. Every row held but one:
 
    .. list-table::
       :header-rows: 1
