@@ -48,21 +48,7 @@ MOSFETS = {"sky130_fd_pr__nfet_01v8": "msky130_fd_pr__nfet_01v8", "sky130_fd_pr_
 
 def read_columns(path, scale):
     """A wrdata table written with wr_singlescale and wr_vecnames, whose first column is scale."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file")
-    with open(path) as handle:
-        header = handle.readline().split()
-        rows = []
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != len(header):
-                raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}")
+    header, rows = events.read_wrdata(path)
     if not header or header[0] != scale:
         raise MeasureError(f"{path}: first column is not {scale}")
     if len(rows) < 2:

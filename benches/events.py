@@ -14,8 +14,8 @@ class MeasureError(Exception):
 
 # TABLE INPUT
 
-def read_table(path, required):
-    """Read a wrdata table written with wr_singlescale and wr_vecnames."""
+def read_wrdata(path):
+    """Header and rows of a wrdata table written with wr_singlescale and wr_vecnames."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
     with open(path) as handle:
@@ -31,6 +31,12 @@ def read_table(path, required):
                 rows.append([float(field) for field in fields])
             except ValueError:
                 raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}")
+    return header, rows
+
+
+def read_table(path, required):
+    """Read a wrdata table written with wr_singlescale and wr_vecnames."""
+    header, rows = read_wrdata(path)
     header = [name[2:-1] if name.startswith("v(") and name.endswith(")") else name for name in header]
     if not header or header[0] != "time":
         raise MeasureError(f"{path}: first column is not time")
