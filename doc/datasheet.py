@@ -36,6 +36,7 @@ CONVERTER = [
     ("alive", "events in the last 0.5 us of a start", "input at common mode"),
     ("wakeup", "wake-up, error within the tracking limit", "full-scale input, four starts"),
     ("wakeup_enable", "wake-up after en low for 0.5 us", "full-scale input, supply up"),
+    ("supply_off", "supply current with en low", "supply up, en 1 us after a ramp of 0.1 or 10 us"),
     ("selftest_freq", "self-oscillation frequency, test mode", "pins driven at common mode"),
     ("selftest_freq_open", "self-oscillation frequency, test mode", "pins open"),
     ("selftest_count", "self-test count error against 1.6 us times f", "pins driven"),

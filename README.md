@@ -22,40 +22,41 @@ The datasheet is doc/datasheet.md.
 
 ## Results
 
-Figures of the converter with the drawn commutator and both drawn comparators extracted (capacitance only), and every other block on the schematic with estimated wire loads. Each figure comes from the bench named, run at the corner of its column by `signoff run` in one `.ci/run` on a fresh clone of commit 3777add: tt is 1.8 V and 27 C, ss is 1.62 V and -20 C with high resistor and capacitor corners, ff is 1.98 V and 85 C with low ones. Every CI run writes its own table to build/signoff/bustle_delta/spec/table.md.
+Figures of the converter with the drawn commutator and both drawn comparators extracted (capacitance only), and the bias, frontend and pulse generator on their schematics with estimated wire loads. Each figure comes from the bench named, run at the corner of its column by `signoff run` in one `.ci/run` on a fresh clone of commit 29a0129: tt is 1.8 V and 27 C, ss is 1.62 V and -20 C with high resistor and capacitor corners, ff is 1.98 V and 85 C with low ones. Every CI run writes its own table to build/signoff/bustle_delta/spec/table.md.
 
 | figure | tt | ss | ff | limit | bench |
 |---|---|---|---|---|---|
-| event faults, full-scale 2 MHz sine, five cycles | 0 of 267 events | 0 of 197 | 0 of 342 | 0 | tracking |
-| error node, input-referred, five cycles | 65.9 mV | 68.2 mV | 69.6 mV | at most 75 mV | tracking |
-| power, full-scale 2 MHz sine | 348 uW | | | at most 350 uW at tt | tracking |
+| event faults, full-scale 2 MHz sine, five cycles | 0 of 268 events | 0 of 196 | 0 of 344 | 0 | tracking |
+| error node, input-referred, five cycles | 66.1 mV | 68.5 mV | 69.3 mV | at most 75 mV | tracking |
+| power, full-scale 2 MHz sine | 347 uW | | | at most 350 uW at tt | tracking |
 | reversal step at the IF pins, 1 kOhm sources | 7.4 mV | 6.8 mV | 8.3 mV | | tracking |
 | coupling gain g | 0.631 | 0.659 | 0.603 | | slope |
 | DAC slope, input-referred, smaller of up and down | 11.8 mV/ns | 9.14 mV/ns | 15.7 mV/ns | at least 7.5 mV/ns | slope |
-| static window, mean plus and minus 3 sigma of 30 samples | 30.1 to 69.9 mV | 28.9 to 68.2 mV | 30.8 to 71.7 mV | 35 to 65 mV at 3 sigma | window |
-| loop delay, worst of idle and full-scale events | 2.62 ns | 3.52 ns | 2.26 ns | at most 3 ns, extracted | loopdelay |
-| loop delay, idle loop only | 2.53 ns | 3.12 ns | 2.22 ns | | loopdelay |
+| static window, mean plus and minus 3 sigma of 30 samples | 29.2 to 73.4 mV | 26.8 to 72.4 mV | 29.6 to 75.4 mV | 35 to 65 mV at 3 sigma | window |
+| loop delay, worst of idle and full-scale events | 2.60 ns | 3.51 ns | 2.22 ns | at most 3 ns, extracted | loopdelay |
+| loop delay, idle loop only | 2.53 ns | 3.13 ns | 2.19 ns | | loopdelay |
 | comparator output to DAC reversal, worst event | 0.26 ns | 0.42 ns | 0.19 ns | 0.5 ns budget | loopdelay |
-| comparator delay, 3.1 / 6.9 / 14 mV/ns node ramp | 2.44 / 2.30 / 2.20 ns | 3.07 / 2.75 / 2.60 ns | 2.11 / 2.06 / 1.96 ns | 1.8 / 1.4 ns budget at ss | comparator |
-| comparator delay, 33 mV overdrive step | 1.96 ns | 2.36 ns | 1.68 ns | | comparator |
-| comparator systematic threshold error | 0.03 mV | 0.50 mV | -0.26 mV | 0.5 mV budget | comparator |
-| comparator supply current, during the ramps | 57.3 uA | 43.8 uA | 77.3 uA | 60 uA budget | comparator |
+| comparator delay, 3.1 / 6.9 / 14 mV/ns node ramp | 2.40 / 2.30 / 2.21 ns | 3.07 / 2.76 / 2.61 ns | 1.96 / 2.02 / 1.96 ns | 1.8 / 1.4 ns budget at ss | comparator |
+| comparator delay, 33 mV overdrive step | 1.97 ns | 2.37 ns | 1.69 ns | | comparator |
+| comparator systematic threshold error | 0.05 mV | 0.52 mV | -0.22 mV | 0.5 mV budget | comparator |
+| comparator supply current, during the ramps | 57.1 uA | 43.7 uA | 76.9 uA | 60 uA budget | comparator |
 | common-mode loop phase margin | 71.3 deg | 72.3 deg | 70.1 deg | at least 45 deg | cmfb |
 | common-mode loop unity gain | 2.2 MHz | 1.9 MHz | 2.7 MHz | | cmfb |
-| self-oscillation frequency, test mode, pins driven / open | 55.5 / 55.5 MHz | 43.9 / 43.9 MHz | 67.8 / 67.8 MHz | 25 to 100 MHz | selftest |
-| self-test count error against 1.6 us times the frequency, pins driven / open | 0.28 / 0.27 | 0.26 / 0.69 | 0.48 / 0.46 | within 1 | selftest |
-| spread of the test-mode frequency, pins open against driven | 0.035 % | 0.23 % | 0.048 % | at most 5 % | testmode |
+| self-oscillation frequency, test mode, pins driven / open | 55.5 / 55.5 MHz | 43.8 / 43.9 MHz | 68.2 / 68.2 MHz | 25 to 100 MHz | selftest |
+| self-test count error against 1.6 us times the frequency, pins driven / open | 0.22 / 0.21 | 0.14 / 0.78 | 0.09 / 0.08 | within 1 | selftest |
+| spread of the test-mode frequency, pins open against driven | 0.069 % | 0.026 % | 0.078 % | at most 5 % | testmode |
 | input short resistance at 0.9 V common mode | 148 Ohm | 164 Ohm | 161 Ohm | at most 200 Ohm | selftest |
 | bias start-up, DAC current within 5 percent, worst of the four starts | 0.73 us | 1.24 us | 0.46 us | at most 2 us | startup |
-| events in the last 0.5 us of a start, fewest of the four starts | 60 | 46 | 72 | at least 1 | startup |
-| wake-up, full-scale input, latest of the five starts | 0.73 us | 1.25 us | 0.47 us | at most 2 us | wakeup |
-| comparator delay, 3.1 mV/ns node ramp, comparator alone, extracted | 2.44 ns | 3.07 ns | 2.11 ns | 1.8 ns budget | comparator (signoff/comparator.toml) |
+| events in the last 0.5 us of a start, fewest of the four starts | 60 | 46 | 73 | at least 1 | startup |
+| supply current with en low, supply up, worst of two starts | 0.024 uA | 0.0045 uA | 0.85 uA | at most 2 uA | startup |
+| wake-up, full-scale input, latest of the five starts | 0.73 us | 1.25 us | 0.53 us | at most 2 us | wakeup |
+| comparator delay, 3.1 mV/ns node ramp, comparator alone, extracted | 2.40 ns | 3.07 ns | 1.96 ns | 1.8 ns budget | comparator (signoff/comparator.toml) |
 | commutator latch to current crossover, worst direction, extracted | 0.22 ns | 0.32 ns | 0.18 ns | at most 0.6 ns | commutator (signoff/commutator.toml) |
 | self-test controller after the OpenROAD flow: violations, setup / hold slack with a 5 % derate | | 0, 3.72 / 0.639 ns | 0, 8.12 / 0.156 ns | 0, at least 0 | flow |
-| SNDR of the model, 500 kHz at -1 dBFS, 0.2 to 2 MHz band | 63.3 dB | 63.3 dB | 61.8 dB | at least 30 dB | model |
-| event count, model against transistors, tracking stimulus | 1.12 % (264 / 267) | 1.02 % (199 / 197) | 2.92 % (332 / 342) | at most 5 % | model |
+| SNDR of the model, 500 kHz at -1 dBFS, 0.2 to 2 MHz band | 63.4 dB | 63.4 dB | 61.8 dB | at least 30 dB | model |
+| event count, model against transistors, tracking stimulus | 1.12 % | 1.02 % | 2.91 % | at most 5 % | model |
 
-Power at tt is 2 uW under its 350 uW row and over the 250 uW stretch row and the 315 uW budget: each comparator draws about 57 uA at tt (comparator bench) against 36 uA in the first cut. The tracking row is met at every corner. The loop delay is met at tt and ff and misses at ss, where the slowest approach of a full-scale input moves the node at only about 2.7 mV/ns and the comparator takes 3.1 ns at 3.1 mV/ns. The window misses at every corner, because the comparator's offset is 2.8 to 3.7 mV sigma at the node against the 1.6 mV budget. The redesign attempts of the comparator, the circuit now committed and the levers tried on the loop are recorded in doc/design_notes.rst (Comparator). The rows that are not met yet are listed with their reasons in signoff/pending, which CI prints.
+Power at tt is 347 uW, 3 uW under its 350 uW row and over the 250 uW stretch row and the 315 uW budget. Each comparator draws about 57 uA at tt (comparator bench) and 60 percent of the IP's current (doc/power_map.rst). With en low each comparator is cut off by a supply header in the bias block, so the IP draws under 1 uA at every corner. The tracking row is met at every corner. The loop delay is met at tt and ff and misses at ss, where the slowest approach of a full-scale input moves the node at only about 2.7 mV/ns and the comparator takes 3.07 ns at 3.1 mV/ns. The window misses at every corner, because the comparator's trip sigma is about 3.4 mV at the node (offset budget) against 1.57 mV. The window's edges moved outwards by 0.9 to 4.2 mV since the CI run of commit 3777add, with the same comparator. With the supply headers in the netlist the same seeds give other draws (over CI's first 30 seeds on the schematic at tt, the dec trip sigma is 2.95 mV with the headers and 3.82 mV without), and the 100-sample run of `make window-samples` at tt on the schematic gives the same window sigma with the headers as without them (6.93 against 6.92 mV), so the move is the spread of a 30-sample estimate. The offset and delay budgets (doc/offset_budget.rst, doc/delay_budget.rst) show where each miss comes from. The third revision of the comparator cut its trip sigma by 38 percent on the schematic, but drawn it was slower in the loop and missed the tracking row at ff, so the landed cell stays (doc/design_notes.rst, Comparator, Third revision). The rows that are not met yet are listed with their reasons in signoff/pending, which CI prints.
 
 The two model rows come from the model, and the flow row from the routed layout of the controller, in the same CI run. The flow's columns are its slow and fast libraries (ss_n40C_1v60 and ff_n40C_1v95), which the CI run prints as their worst (0 violations, 3.72 ns setup and 0.156 ns hold slack); the per-library figures are from the flow bench run named in doc/flow.rst. A real-number SystemVerilog model (model/) takes its DAC slopes, thresholds, coupling gain, reversal steps, loop delay and an estimate of the comparators' noise from short block decks at the same corner. The model bench runs it and the transistors on the tracking stimulus and compares their event counts, then runs the model alone at 500 kHz and -1 dBFS. model/sndr.py rebuilds the feedback from the event times, windows it and gives SNDR in the 0.2 to 2 MHz band against the input. SNDR is 62 to 63 dB at every corner, set by the comparator noise estimate. The design note Real-number model describes the model, how each parameter is measured and what was not run, with SNDR against input level and frequency at tt.
 

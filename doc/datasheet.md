@@ -52,36 +52,37 @@ The core is the subcircuit `bustle_delta` in cells/bustle_delta.spice, with an x
 
 ## Electrical characteristics
 
-The figures are from one .ci/run on a fresh clone of commit 3777add, at three corners: tt (1.8 V, 27 C), ss (1.62 V, -20 C, high resistor and capacitor corners) and ff (1.98 V, 85 C, low resistor and capacitor corners). Min and max are the least and greatest figure over the corners and, where a bench runs several starts or mismatch samples, over those too. Typ is the figure at tt. The source column says whether a figure comes from a netlist that signoff judged (the schematic, with the drawn commutator and comparators extracted in the loop benches), from the model, from the RTL or from the routed layout. The loop benches run the bias, frontend and pulse generator on their schematics with estimated wire loads and the commutator and both comparators extracted from their drawn layouts (capacitance only), so their figures are marked schematic although the drawn blocks in them are extracted. SNDR and the model's agreement come from the real-number model with parameters from block runs at the same corner. The model's comparator noise is an estimate from a .noise run, because ngspice's devices are silent in transient. Rows marked "goal" are design targets that gate nothing.
+The figures are from one `.ci/run` on a fresh clone of commit 29a0129, at three corners: tt (1.8 V, 27 C), ss (1.62 V, -20 C, high resistor and capacitor corners) and ff (1.98 V, 85 C, low resistor and capacitor corners). Min and max are the least and greatest figure over the corners and, where a bench runs several starts or mismatch samples, over those too. Typ is the figure at tt. The source column says whether a figure comes from the transistors, from the model, from the RTL or from the routed layout. The transistor benches run the commutator and both comparators extracted from their drawn layouts (capacitance only) and the bias, frontend and pulse generator on their schematics with estimated wire loads, and the comparator bench runs its two comparators extracted with the bias schematic. SNDR and the model's agreement come from the real-number model with parameters from block runs at the same corner. The model's comparator noise is an estimate from a .noise run, because ngspice's devices are silent in transient. Rows marked "goal" are design targets that gate nothing.
 
 | parameter | condition | min | typ | max | limit | unit | source |
 |---|---|---|---|---|---|---|---|
-| DAC slope, input-referred, smaller of up and down | steering forced, 1 kOhm sources | 9.14 | 11.8 | 15.7 | at least 7.5 | mV/ns | schematic |
-| reversal step at the IF pins | 1 kOhm sources | 6.78 | 7.43 | 8.32 | at most 12 (goal) | mV | schematic |
-| static threshold window, input-referred | mean -3 sigma to mean +3 sigma, 30 samples | 28.9 | 30.1 to 69.9 | 71.7 | at least 35, at most 65 | mV | schematic |
-| comparator systematic trip error at the node | no mismatch | -0.263 | 0.031 | 0.5 | at least -0.5, at most 0.5 (goal) | mV | schematic |
-| error node, input-referred | full-scale 2 MHz sine, five cycles | 65.9 | 65.9 | 69.6 | at most 75 | mV | schematic |
-| event faults | full-scale 2 MHz sine, five cycles | 0 | 0 | 0 | at most 0 | events | schematic |
-| loop delay, crossing to DAC reversal | worst event, idle and full-scale input | 2.26 | 2.62 | 3.52 | at most 3 | ns | schematic |
-| loop delay, slowest approach | full-scale 2 MHz input | 2.26 | 2.62 | 3.52 | at most 3 (goal) | ns | schematic |
-| comparator output to DAC reversal | worst event | 0.189 | 0.258 | 0.423 | at most 0.5 (goal) | ns | schematic |
-| comparator delay | 6.9 mV/ns node ramp | 2.06 | 2.3 | 2.75 | at most 1.4 (goal) | ns | schematic |
-| comparator delay | 3.1 mV/ns node ramp | 2.11 | 2.44 | 3.07 | at most 1.8 (goal) | ns | schematic |
-| comparator supply current | during the ramps | 43.8 | 57.3 | 77.3 | at most 60 (goal) | uA | schematic |
-| power | full-scale 2 MHz sine | 348 | 348 | 348 | at most 350 | uW | schematic |
-| common-mode loop phase margin |  | 70.1 | 71.3 | 72.3 | at least 45 | deg | schematic |
-| common-mode loop unity-gain frequency |  | 1.91 | 2.25 | 2.68 | at least 1 (goal) | MHz | schematic |
-| bias start-up, DAC current within 5 percent | supply ramps of 0.1 and 10 us, en with or 1 us after | 0 | 0 to 0.728 | 1.24 | at most 2 | us | schematic |
-| events in the last 0.5 us of a start | input at common mode | 46 | 60 to 61 | 73 | at least 1 | events | schematic |
-| wake-up, error within the tracking limit | full-scale input, four starts | 0 | 0 to 0.729 | 1.25 | at most 2 | us | schematic |
-| wake-up after en low for 0.5 us | full-scale input, supply up | 0.472 | 0.667 | 1.09 | at most 2 | us | schematic |
-| self-oscillation frequency, test mode | pins driven at common mode | 43.9 | 55.5 | 67.8 | at least 25, at most 100 | MHz | schematic |
-| self-oscillation frequency, test mode | pins open | 43.9 | 55.5 | 67.8 | at least 25, at most 100 | MHz | schematic |
-| self-test count error against 1.6 us times f | pins driven | 0.259 | 0.275 | 0.476 | at most 1 | counts | schematic |
-| test-mode frequency, pins open against driven |  | 0.0345 | 0.0345 | 0.226 | at most 5 | % | schematic |
-| input short resistance | 0.9 V common mode | 148 | 148 | 164 | at most 200 (goal) | ohm | schematic |
+| DAC slope, input-referred, smaller of up and down | steering forced, 1 kOhm sources | 9.14 | 11.8 | 15.7 | at least 7.5 | mV/ns | extracted comparators and commutator, other blocks schematic |
+| reversal step at the IF pins | 1 kOhm sources | 6.78 | 7.43 | 8.32 | at most 12 (goal) | mV | extracted comparators and commutator, other blocks schematic |
+| static threshold window, input-referred | mean -3 sigma to mean +3 sigma, 30 samples | 26.8 | 29.2 to 73.4 | 75.4 | at least 35, at most 65 | mV | extracted comparators and commutator, other blocks schematic |
+| comparator systematic trip error at the node | no mismatch | -0.218 | 0.0544 | 0.523 | at least -0.5, at most 0.5 (goal) | mV | extracted comparators, bias schematic |
+| error node, input-referred | full-scale 2 MHz sine, five cycles | 66.1 | 66.1 | 69.3 | at most 75 | mV | extracted comparators and commutator, other blocks schematic |
+| event faults | full-scale 2 MHz sine, five cycles | 0 | 0 | 0 | at most 0 | events | extracted comparators and commutator, other blocks schematic |
+| loop delay, crossing to DAC reversal | worst event, idle and full-scale input | 2.22 | 2.6 | 3.51 | at most 3 | ns | extracted comparators and commutator, other blocks schematic |
+| loop delay, slowest approach | full-scale 2 MHz input | 2.22 | 2.6 | 3.51 | at most 3 (goal) | ns | extracted comparators and commutator, other blocks schematic |
+| comparator output to DAC reversal | worst event | 0.188 | 0.257 | 0.422 | at most 0.5 (goal) | ns | extracted comparators and commutator, other blocks schematic |
+| comparator delay | 6.9 mV/ns node ramp | 2.02 | 2.3 | 2.76 | at most 1.4 (goal) | ns | extracted comparators, bias schematic |
+| comparator delay | 3.1 mV/ns node ramp | 1.96 | 2.4 | 3.07 | at most 1.8 (goal) | ns | extracted comparators, bias schematic |
+| comparator supply current | during the ramps | 43.7 | 57.1 | 76.9 | at most 60 (goal) | uA | extracted comparators, bias schematic |
+| power | full-scale 2 MHz sine | 347 | 347 | 347 | at most 350 | uW | extracted comparators and commutator, other blocks schematic |
+| common-mode loop phase margin |  | 70.1 | 71.3 | 72.3 | at least 45 | deg | extracted comparators and commutator, other blocks schematic |
+| common-mode loop unity-gain frequency |  | 1.91 | 2.25 | 2.68 | at least 1 (goal) | MHz | extracted comparators and commutator, other blocks schematic |
+| bias start-up, DAC current within 5 percent | supply ramps of 0.1 and 10 us, en with or 1 us after | 0 | 0 to 0.728 | 1.24 | at most 2 | us | extracted comparators and commutator, other blocks schematic |
+| events in the last 0.5 us of a start | input at common mode | 46 | 60 to 61 | 73 | at least 1 | events | extracted comparators and commutator, other blocks schematic |
+| wake-up, error within the tracking limit | full-scale input, four starts | 0 | 0 to 0.727 | 1.25 | at most 2 | us | extracted comparators and commutator, other blocks schematic |
+| wake-up after en low for 0.5 us | full-scale input, supply up | 0.525 | 0.68 | 1.07 | at most 2 | us | extracted comparators and commutator, other blocks schematic |
+| supply current with en low | supply up, en 1 us after a ramp of 0.1 or 10 us | 0.00268 | 0.0146 to 0.024 | 0.848 | at most 2 | uA | extracted comparators and commutator, other blocks schematic |
+| self-oscillation frequency, test mode | pins driven at common mode | 43.8 | 55.5 | 68.2 | at least 25, at most 100 | MHz | extracted comparators and commutator, other blocks schematic |
+| self-oscillation frequency, test mode | pins open | 43.9 | 55.5 | 68.2 | at least 25, at most 100 | MHz | extracted comparators and commutator, other blocks schematic |
+| self-test count error against 1.6 us times f | pins driven | 0.0867 | 0.22 | 0.22 | at most 1 | counts | extracted comparators and commutator, other blocks schematic |
+| test-mode frequency, pins open against driven |  | 0.0256 | 0.0692 | 0.0777 | at most 5 | % | extracted comparators and commutator, other blocks schematic |
+| input short resistance | 0.9 V common mode | 148 | 148 | 164 | at most 200 (goal) | ohm | extracted comparators and commutator, other blocks schematic |
 | SNDR, 0.2 to 2 MHz band | 500 kHz, -1 dBFS | 61.8 | 63.3 | 63.3 | at least 30 | dB | model, parameters from the schematic |
-| event count, model against transistors | tracking stimulus | 1.02 | 1.12 | 2.92 | at most 5 | % | model against the schematic |
+| event count, model against transistors | tracking stimulus | 1.02 | 1.12 | 2.91 | at most 5 | % | model against the schematic |
 
 A figure outside its limit is listed with its reason in signoff/pending. The comparator does not yet meet its delay and offset targets, which is why the loop delay misses at ss and the window at every corner. The design notes (doc/design_notes.rst, Comparator) record each attempt.
 
