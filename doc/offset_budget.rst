@@ -251,6 +251,11 @@ The 1.6 times difference in sigma between the two comparators that the 30 sample
 
 The budget's 3.36 mV lies within both intervals, 3 percent above the pooled 3.25 mV of the 100 samples. The plain constants' 2.99 mV lies just below the dec interval. The inc and dec trips are almost uncorrelated, so the budget predicts a window sigma of sqrt(2) times 3.36 mV over the mean gain of 0.644, which is 7.4 mV, against the 6.9 mV measured. The bias and frontend also mismatch in the window bench, and their part is not in the budget.
 
+With the supply headers
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The comparators now take their supply through headers in the bias block, which adds devices to the netlist ahead of them, so every seed draws other mismatch values. ``make window-samples JOBS=6`` on commit e774a43 (the landed comparator with its headers, schematic) gave a window sigma of 6.93 mV over 100 samples (28.31 to 69.88 mV), inc and dec trip sigmas of 3.01 and 3.08 mV, and an F test probability of 0.82, the same statistics as without the headers. Over the first 30 seeds the same run gave 2.44 and 2.95 mV and a window of 35.06 to 64.72 mV, against 2.43 and 3.82 mV without the headers. The CI run of commit 29a0129 (extracted) printed edges 0.9 to 4.2 mV further out than the run of commit 3777add, which is within the spread of a 30-sample estimate.
+
 Not run
 -------
 
