@@ -144,12 +144,12 @@ The first cut was read as a netlist and run: the sign-off run of its CI, the tra
      - At ss the same cells give a worst loop delay of 2.76 ns on the schematic and 3.52 ns extracted. The wiring is 2 to 9 fF a net, on nodes of 28 to 172 kOhm.
      - high
      - The extraction adder is budgeted at 0.55 ns, so at most 2.25 ns on the schematic. The delay budget splits the comparator's delay by stage and lists the wiring on each net, and the loopdelay bench runs at ss both ways. Two revisions were drawn and added 0.92 and 0.86 ns in the comparator at ss, against 0.70 ns for the landed cell, so the landed cell stays and the row is not met.
-     - doc/delay_budget.rst (make delay-budget); loopdelay bench at ss with and without --schematic; loop_delay row, pending
+     - doc/delay_budget.rst (make delay-budget); loopdelay bench at ss with and without --schematic; loop_delay row, pending at 3.51 ns at ss in the CI run of commit 29a0129
    * - 19
      - The trip sigma at the node is about 3.2 mV against 1.57 mV, and about 3 mV of it comes from behind the preamplifier.
      - high
      - The offset budget gives each device group's share from the trip's DC sensitivity and the kit's mismatch draws (3.36 mV at tt for the landed cell, 13 percent of the variance in the signal pair). The revision V9 took it to 2.07 mV at tt with longer PMOS sources and a preamplifier gain near 5, but drawn it missed the tracking row at ff. A 100-sample window run shows the difference between the inc and dec sigmas over CI's 30 seeds to be chance.
-     - doc/offset_budget.rst (make offset-budget, make window-samples); window row, pending
+     - doc/offset_budget.rst (make offset-budget, make window-samples); window row, pending at 26.8 to 75.4 mV over the corners in the CI run of commit 29a0129
    * - 20
      - A noiseless transistor run rebuilt with fitted slopes gives 52.8 dB at tt where the model gives 63.3 dB, and the fitted slopes are 2 to 4 percent under the slope bench's.
      - high
@@ -173,7 +173,7 @@ The first cut was read as a netlist and run: the sign-off run of its CI, the tra
    * - 24
      - With the supply up and en low the IP draws 64 uA at tt and 81 uA at ff through the comparators' resistor-loaded stages.
      - medium
-     - Each comparator takes its supply through a pfet header in the bias block that en turns off. With en low the IP draws 0.024 uA at tt and 0.85 uA at ff.
+     - Each comparator takes its supply through a pfet header in the bias block that en turns off. With en low the IP draws 0.024 uA at tt, 0.0045 uA at ss and 0.85 uA at ff (CI run of commit 29a0129).
      - startup bench, row supply_off (at most 2 uA at every corner)
    * - 25
      - The README and the datasheet marked figures of the extracted comparators and commutator as schematic.
