@@ -212,3 +212,16 @@ The row supply_off reads the start-up bench's two starts with en 1 us after the 
 
 The power map (``make power-map``) is outside CI. It runs the gain probe and the tracking deck at tt, 197 s of analysis in all.
 
+
+Budgets and the third revision
+------------------------------
+
+One ``.ci/run`` on a fresh clone of commit 29a0129, with an empty HOME and shared/ beside the clone, took 25 min 57 s of wall time and 169 min of user CPU time. It ran the same benches as the run of commit 3777add, with the comparators behind their supply headers, and the converter's spec check took 1,382 s. For about 5 minutes of it ``make sim`` ran on another fresh clone beside it. No other simulation of ours ran. The run of commit 3777add took 55 min 2 s with the same benches, so most of that difference lies in the machine's load at the time and not in the project.
+
+The budgets run outside CI. In the runs made for the notes:
+
+- ``make offset-budget`` takes about one minute a corner.
+- ``make window-samples`` took 3.7 minutes with two processes and about 2 minutes with six.
+- ``make delay-budget`` runs the comparator bench's circuit twice and the extraction once, about 2 minutes.
+- ``make power-map`` takes 197 s of analysis at tt.
+- ``make crossed`` took about 8 minutes of wall time with the comparators extracted.
