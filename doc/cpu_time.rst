@@ -216,7 +216,7 @@ The power map (``make power-map``) is outside CI. It runs the gain probe and the
 Budgets and the third revision
 ------------------------------
 
-One ``.ci/run`` on a fresh clone of commit 29a0129, with an empty HOME and shared/ beside the clone, took 25 min 57 s of wall time and 169 min of user CPU time. It ran the same benches as the run of commit 3777add, with the comparators behind their supply headers, and the converter's spec check took 1,382 s. For about 5 minutes of it ``make sim`` ran on another fresh clone beside it. No other simulation of ours ran. The run of commit 3777add took 55 min 2 s with the same benches, so most of that difference lies in the machine's load at the time and not in the project.
+One ``.ci/run`` on a fresh clone of commit 29a0129, with an empty HOME and shared/ beside the clone, took 25 min 57 s of wall time and 169 min of user CPU time. It ran the same benches as the run of commit 3777add, with the comparators behind their supply headers, and the converter's spec check took 1,382 s. For about 5 minutes of it ``make sim`` ran on another fresh clone beside it. No other simulation of ours ran. The run of commit 3777add took 55 min 2 s with the same benches. What made that run twice as long was not found.
 
 The budgets run outside CI. In the runs made for the notes:
 
