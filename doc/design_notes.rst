@@ -649,7 +649,7 @@ Drawn revisions
 
    V9 and V12 were drawn (layout/comparator.tcl with the bias row, load bank, top resistor and PMOS row changed, in a branch that is not kept) and run extracted in the loop. Both were clean in DRC and LVS. The layout adds more delay to them than to the landed cell, because their preamplifier loads are higher in resistance while the wiring on pos, neg, dp and dn stays the same (4.97, 5.17, 25.97 and 25.41 fF). ``make delay-budget`` on drawn V9 at ss put 0.28 ns of the layout's 0.92 ns in the pair stage, 0.20 ns in the cascodes and loads and 0.16 ns in the second and shunt-feedback stages, against 0.19, 0.16 and 0.01 ns on the landed cell.
 
-   The table gives each bench's figure with the comparators and the commutator extracted, from ``signoff sim signoff/bustle_delta.toml BENCH --corner CORNER``, one bench at one corner. The landed cell's figures are those of the CI run of commit 3777add.
+   The table gives each bench's figure with the comparators and the commutator extracted, from ``signoff sim signoff/bustle_delta.toml BENCH --corner CORNER``, one bench at one corner, with the comparators behind their supply headers. The landed cell's figures are those of the CI run of commit 3777add, before the headers.
 
    .. list-table::
       :header-rows: 1
