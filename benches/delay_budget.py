@@ -122,28 +122,14 @@ def node_slope(ramp, start=RAMP_START, stop=RAMP_END):
 
 def subckt_lines(text, name):
     """Element lines of one subcircuit, continuations joined, comments dropped."""
-    lines, inside = [], False
-    for raw in text.splitlines():
-        line = raw.split("$")[0].rstrip()
-        if not line or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+"):
-            if inside and lines:
-                lines[-1] += " " + line[1:].strip()
-            continue
-        words = line.split()
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
-            if inside or lines:
-                raise MeasureError(f"subcircuit {name} defined twice")
-            inside = True
-        elif words[0].lower() == ".ends" and inside:
-            inside = False
-            if not lines:
-                raise MeasureError(f"subcircuit {name} is empty")
-            return lines
-        elif inside:
-            lines.append(line.strip())
-    raise MeasureError(f"no complete subcircuit {name}")
+    try:
+        start, end = events.subckt_span(text, name)
+    except MeasureError as error:
+        raise MeasureError(f"no complete subcircuit {name}: {error}")
+    lines = events.logical_lines(text[start:end])[1:-1]
+    if not lines:
+        raise MeasureError(f"subcircuit {name} is empty")
+    return lines
 
 
 def capacitance(value):

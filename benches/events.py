@@ -60,6 +60,35 @@ def constant(table, name):
     return float(values[0])
 
 
+# NETLIST INPUT
+
+def logical_lines(text):
+    """Lines with continuations joined and comments removed."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$", 1)[0].split(";", 1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if not lines:
+                raise MeasureError("continuation line before any element")
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def subckt_span(text, name):
+    """Start and end offsets in text of the one definition of subcircuit name, .ends included."""
+    starts = [match for match in re.finditer(rf"(?im)^\s*\.subckt\s+{re.escape(name)}\s", text)]
+    if len(starts) != 1:
+        raise MeasureError(f"subcircuit {name} defined {len(starts)} times, once expected")
+    end = re.compile(r"(?im)^\s*\.ends\b.*$").search(text, starts[0].end())
+    if not end:
+        raise MeasureError(f"subcircuit {name} has no .ends")
+    return starts[0].start(), end.end()
+
+
 # SIMULATION LOGS
 
 # ngspice only warns of the last three, and goes on with a missing vector, a clipped value or no initial condition.

@@ -79,33 +79,6 @@ class Draw:
 
 # NETLIST
 
-def logical_lines(text):
-    """Lines with continuations joined and comments removed."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$", 1)[0].split(";", 1)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+"):
-            if not lines:
-                raise events.MeasureError("continuation line before any element")
-            lines[-1] += " " + line.lstrip()[1:]
-        else:
-            lines.append(line.strip())
-    return lines
-
-
-def subckt_span(text, name):
-    """Start and end offsets in text of the one definition of subcircuit name, .ends included."""
-    starts = [match for match in re.finditer(rf"(?im)^\s*\.subckt\s+{re.escape(name)}\s", text)]
-    if len(starts) != 1:
-        raise events.MeasureError(f"subcircuit {name} defined {len(starts)} times, once expected")
-    end = re.compile(r"(?im)^\s*\.ends\b.*$").search(text, starts[0].end())
-    if not end:
-        raise events.MeasureError(f"subcircuit {name} has no .ends")
-    return starts[0].start(), end.end()
-
-
 def number(text):
     """A SPICE number with an optional scale suffix."""
     match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", text.strip().lower())
@@ -117,9 +90,9 @@ def number(text):
 
 def devices(text, name=CELL):
     """The devices of subcircuit name in a netlist, with their sizes in um."""
-    start, end = subckt_span(text, name)
+    start, end = events.subckt_span(text, name)
     found = []
-    for line in logical_lines(text[start:end])[1:-1]:
+    for line in events.logical_lines(text[start:end])[1:-1]:
         if line.lower().startswith("."):
             continue
         fields = line.split()
@@ -237,10 +210,10 @@ def group_shares(found, all_draws, owner):
 
 def instrumented(text, found, name=CELL):
     """The netlist with a zero-volt source in series with each MOSFET gate of subcircuit name."""
-    start, end = subckt_span(text, name)
+    start, end = events.subckt_span(text, name)
     body = text[start:end]
     lines = []
-    for line in logical_lines(body):
+    for line in events.logical_lines(body):
         fields = line.split()
         device = next((item for item in found if item.name == fields[0].lower()), None)
         if device and device.model in THRESHOLD_MV_UM:
