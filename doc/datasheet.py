@@ -56,7 +56,7 @@ CONTROLLER = [
 
 # Netlists that the values table does not name in the datasheet's own terms
 SOURCES = {
-    "sndr": "model, parameters from the schematic",
+    "sndr": "model with comparator noise only, parameters from the schematic",
     "model_agreement": "model against the schematic",
     "logic_bench": "RTL in Icarus",
     "logic_reset": "RTL in Icarus",

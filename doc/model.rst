@@ -92,7 +92,7 @@ We took the latch delay from the commutator deck rather than switch_ns from the 
 Comparator noise
 ----------------
 
-ngspice's devices are silent in transient, so the threshold dither is an estimate. The noise deck drives the node from a noiseless source, finds each comparator's trip point and runs .noise there. The input-referred density is about 38 nV/rtHz above a few MHz, with flicker noise below. We integrate it from 10 kHz to 1 / (2 td), with td the comparator's delay at the 6.9 mV/ns ramp (96 to 139 MHz), because the comparator averages its input over about one delay. The estimate leaves out the noise of the node's own network (the 1 kOhm sources and the sense resistors), and it treats slow noise as if it were drawn afresh at every event. The dither costs about 5.5 dB of SNDR at tt (the sweep's threshold dither table).
+ngspice's devices are silent in transient, so the threshold dither is an estimate. The noise deck drives the node from a noiseless source, finds each comparator's trip point and runs .noise there. The input-referred density is about 38 nV/rtHz above a few MHz, with flicker noise below. We integrate it from 10 kHz to 1 / (2 td), with td the comparator's delay at the 6.9 mV/ns ramp (96 to 139 MHz), because the comparator averages its input over about one delay. The estimate leaves out the noise of the node's own network (the DAC's current sources and steering pair, the 1 kOhm sources and the sense resistors), and it treats slow noise as if it were drawn afresh at every event. The dither costs about 5.5 dB of SNDR at tt (the sweep's threshold dither table).
 
 SNDR
 ----
@@ -137,7 +137,7 @@ The model bench runs the transistors on the tracking stimulus (gain probe, then 
 
 The idle intervals are read from the same runs, between the loop's first events and the start of the sine at 200 ns (two to eight intervals on the transistors). They agree within 2 percent at every corner, which we checked before trusting SNDR.
 
-SNDR is limited by the threshold dither and rises by 1 dB for each dB of input level up to about -6 dBFS, so the in-band error is a floor rather than distortion. It falls with frequency to 53.4 dB at 2 MHz. The sweeps below were made at the parameters of the tt run.
+SNDR is limited by the threshold dither in the model and rises by 1 dB for each dB of input level up to about -6 dBFS, so the in-band error is a floor rather than distortion. It falls with frequency to 53.4 dB at 2 MHz. The sweeps below were made at the parameters of the tt run.
 
 .. include:: model_sweep.rst
 

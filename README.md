@@ -58,7 +58,7 @@ Figures of the converter with the drawn commutator and both drawn comparators ex
 
 Power at tt is 347 uW, 3 uW under its 350 uW row and over the 250 uW stretch row and the 315 uW budget. Each comparator draws about 57 uA at tt (comparator bench) and 60 percent of the IP's current (doc/power_map.rst). With en low each comparator is cut off by a supply header in the bias block, so the IP draws under 1 uA at every corner. The tracking row is met at every corner. The loop delay is met at tt and ff and misses at ss, where the slowest approach of a full-scale input moves the node at only about 2.7 mV/ns and the comparator takes 3.07 ns at 3.1 mV/ns. The window misses at every corner, because the comparator's trip sigma is about 3.4 mV at the node (offset budget) against 1.57 mV. The window's edges moved outwards by 0.9 to 4.2 mV since the CI run of commit 3777add, with the same comparator. With the supply headers in the netlist the same seeds give other draws (over CI's first 30 seeds on the schematic at tt, the dec trip sigma is 2.95 mV with the headers and 3.82 mV without), and the 100-sample run of `make window-samples` at tt on the schematic gives the same window sigma with the headers as without them (6.93 against 6.92 mV), so the move is the spread of a 30-sample estimate. The offset and delay budgets (doc/offset_budget.rst, doc/delay_budget.rst) show where each miss comes from. The third revision of the comparator cut its trip sigma by 38 percent on the schematic, but drawn it was slower in the loop and missed the tracking row at ff, so the landed cell stays (doc/design_notes.rst, Comparator, Third revision). The rows that are not met yet are listed with their reasons in signoff/pending, which CI prints.
 
-The two model rows come from the model, and the flow row from the routed layout of the controller, in the same CI run. The flow's columns are its slow and fast libraries (ss_n40C_1v60 and ff_n40C_1v95), which the CI run prints as their worst (0 violations, 3.72 ns setup and 0.156 ns hold slack); the per-library figures are from the flow bench run named in doc/flow.rst. A real-number SystemVerilog model (model/) takes its DAC slopes, thresholds, coupling gain, reversal steps, loop delay and an estimate of the comparators' noise from short block decks at the same corner. The model bench runs it and the transistors on the tracking stimulus and compares their event counts, then runs the model alone at 500 kHz and -1 dBFS. model/sndr.py rebuilds the feedback from the event times, windows it and gives SNDR in the 0.2 to 2 MHz band against the input. SNDR is 62 to 63 dB at every corner, set by the comparator noise estimate. The design note Real-number model describes the model, how each parameter is measured and what was not run, with SNDR against input level and frequency at tt.
+The two model rows come from the model, and the flow row from the routed layout of the controller, in the same CI run. The flow's columns are its slow and fast libraries (ss_n40C_1v60 and ff_n40C_1v95), which the CI run prints as their worst (0 violations, 3.72 ns setup and 0.156 ns hold slack); the per-library figures are from the flow bench run named in doc/flow.rst. A real-number SystemVerilog model (model/) takes its DAC slopes, thresholds, coupling gain, reversal steps, loop delay and an estimate of the comparators' noise from short block decks at the same corner. The model bench runs it and the transistors on the tracking stimulus and compares their event counts, then runs the model alone at 500 kHz and -1 dBFS. model/sndr.py rebuilds the feedback from the event times, windows it and gives SNDR in the 0.2 to 2 MHz band against the input. The model's SNDR is 62 to 63 dB at every corner. The model carries the comparators' noise only, not the current noise of the DAC, which the error node integrates into the rebuilt signal, so the converter's SNDR is lower than this figure. The design note Real-number model describes the model, how each parameter is measured and what was not run, with SNDR against input level and frequency at tt.
 
 ![error node and events at tt](doc/tracking_tt.png)
 

@@ -52,7 +52,7 @@ The core is the subcircuit `bustle_delta` in cells/bustle_delta.spice, with an x
 
 ## Electrical characteristics
 
-The figures are from {{run}}, at three corners: tt (1.8 V, 27 C), ss (1.62 V, -20 C, high resistor and capacitor corners) and ff (1.98 V, 85 C, low resistor and capacitor corners). Min and max are the least and greatest figure over the corners and, where a bench runs several starts or mismatch samples, over those too. Typ is the figure at tt. The source column says whether a figure comes from the transistors, from the model, from the RTL or from the routed layout. The transistor benches run the commutator and both comparators extracted from their drawn layouts (capacitance only) and the bias, frontend and pulse generator on their schematics with estimated wire loads, and the comparator bench runs its two comparators extracted with the bias schematic. SNDR and the model's agreement come from the real-number model with parameters from block runs at the same corner. The model's comparator noise is an estimate from a .noise run, because ngspice's devices are silent in transient. Rows marked "goal" are design targets that gate nothing.
+The figures are from {{run}}, at three corners: tt (1.8 V, 27 C), ss (1.62 V, -20 C, high resistor and capacitor corners) and ff (1.98 V, 85 C, low resistor and capacitor corners). Min and max are the least and greatest figure over the corners and, where a bench runs several starts or mismatch samples, over those too. Typ is the figure at tt. The source column says whether a figure comes from the transistors, from the model, from the RTL or from the routed layout. The transistor benches run the commutator and both comparators extracted from their drawn layouts (capacitance only) and the bias, frontend and pulse generator on their schematics with estimated wire loads, and the comparator bench runs its two comparators extracted with the bias schematic. SNDR and the model's agreement come from the real-number model with parameters from block runs at the same corner. The model's comparator noise is an estimate from a .noise run, because ngspice's devices are silent in transient. The model leaves out the DAC's current noise, which the error node integrates into the rebuilt signal, so the converter's SNDR is lower than the model's. Rows marked "goal" are design targets that gate nothing.
 
 {{converter}}
 

@@ -52,7 +52,7 @@ The core is the subcircuit `bustle_delta` in cells/bustle_delta.spice, with an x
 
 ## Electrical characteristics
 
-The figures are from one `.ci/run` on a fresh clone of commit 29a0129, at three corners: tt (1.8 V, 27 C), ss (1.62 V, -20 C, high resistor and capacitor corners) and ff (1.98 V, 85 C, low resistor and capacitor corners). Min and max are the least and greatest figure over the corners and, where a bench runs several starts or mismatch samples, over those too. Typ is the figure at tt. The source column says whether a figure comes from the transistors, from the model, from the RTL or from the routed layout. The transistor benches run the commutator and both comparators extracted from their drawn layouts (capacitance only) and the bias, frontend and pulse generator on their schematics with estimated wire loads, and the comparator bench runs its two comparators extracted with the bias schematic. SNDR and the model's agreement come from the real-number model with parameters from block runs at the same corner. The model's comparator noise is an estimate from a .noise run, because ngspice's devices are silent in transient. Rows marked "goal" are design targets that gate nothing.
+The figures are from one `.ci/run` on a fresh clone of commit 29a0129, at three corners: tt (1.8 V, 27 C), ss (1.62 V, -20 C, high resistor and capacitor corners) and ff (1.98 V, 85 C, low resistor and capacitor corners). Min and max are the least and greatest figure over the corners and, where a bench runs several starts or mismatch samples, over those too. Typ is the figure at tt. The source column says whether a figure comes from the transistors, from the model, from the RTL or from the routed layout. The transistor benches run the commutator and both comparators extracted from their drawn layouts (capacitance only) and the bias, frontend and pulse generator on their schematics with estimated wire loads, and the comparator bench runs its two comparators extracted with the bias schematic. SNDR and the model's agreement come from the real-number model with parameters from block runs at the same corner. The model's comparator noise is an estimate from a .noise run, because ngspice's devices are silent in transient. The model leaves out the DAC's current noise, which the error node integrates into the rebuilt signal, so the converter's SNDR is lower than the model's. Rows marked "goal" are design targets that gate nothing.
 
 | parameter | condition | min | typ | max | limit | unit | source |
 |---|---|---|---|---|---|---|---|
@@ -81,7 +81,7 @@ The figures are from one `.ci/run` on a fresh clone of commit 29a0129, at three 
 | self-test count error against 1.6 us times f | pins driven | 0.0867 | 0.22 | 0.22 | at most 1 | counts | extracted comparators and commutator, other blocks schematic |
 | test-mode frequency, pins open against driven |  | 0.0256 | 0.0692 | 0.0777 | at most 5 | % | extracted comparators and commutator, other blocks schematic |
 | input short resistance | 0.9 V common mode | 148 | 148 | 164 | at most 200 (goal) | ohm | extracted comparators and commutator, other blocks schematic |
-| SNDR, 0.2 to 2 MHz band | 500 kHz, -1 dBFS | 61.8 | 63.3 | 63.3 | at least 30 | dB | model, parameters from the schematic |
+| SNDR, 0.2 to 2 MHz band | 500 kHz, -1 dBFS | 61.8 | 63.3 | 63.3 | at least 30 | dB | model with comparator noise only, parameters from the schematic |
 | event count, model against transistors | tracking stimulus | 1.02 | 1.12 | 2.91 | at most 5 | % | model against the schematic |
 
 A figure outside its limit is listed with its reason in signoff/pending. The comparator does not yet meet its delay and offset targets, which is why the loop delay misses at ss and the window at every corner. The design notes (doc/design_notes.rst, Comparator) record each attempt.
